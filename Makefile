@@ -1,0 +1,46 @@
+# ==============================================================================
+# Makefile  Build, simulation and test of cbpf
+# ==============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/cbpf.toml
+BENCHES := ota ac hd3 noise idd stability startup modecap top
+
+.PHONY: all gmid sim test pytest signoff pending clean
+
+all: rtl
+
+include rtl/rules.mk
+
+# ------------------------------------------------------------------------------
+# gm/ID tables
+# ------------------------------------------------------------------------------
+gmid:
+	$(PYTHON) tools/gmid.py --out build/gmid --summary
+
+# ------------------------------------------------------------------------------
+# Typical run of every bench, in parallel
+# ------------------------------------------------------------------------------
+sim: rtl
+	@mkdir -p build/sim
+	@printf '%s\n' $(BENCHES) | xargs -P 8 -I{} sh -c \
+	  'signoff sim $(CONFIG) {} --corner tt --samples 0 --out build/sim/{} > build/sim/{}.log 2>&1; \
+	   grep -E "^{} tt:" build/sim/{}.log || { echo "{}: failed, see build/sim/{}.log"; exit 1; }'
+
+# ------------------------------------------------------------------------------
+# What CI runs
+# ------------------------------------------------------------------------------
+test: rtl pytest signoff pending
+
+pytest: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,54 @@
+* ==============================================================================
+* top_cal.inc  Calibration transient with the tester model
+* ==============================================================================
+* The tester stops the transient after each tone window, compares the tone
+* amplitude at atest with 0.757 times the passband step gain, and sets flag
+* half a microsecond before the strobe.
+
+.control
+save atest c_test c_t3 c_t2 c_t1 c_t0 done range_error
+stop when time = 27.9u
+stop when time = 42.9u
+stop when time = 57.9u
+stop when time = 72.9u
+tran 10n 75u 0 10n
+
+* passband gain from the differential step
+meas tran level_low avg v(atest) from=6.5u to=8u
+meas tran level_high avg v(atest) from=12.5u to=14u
+let step_gain = level_high - level_low
+echo "tester step_gain $&step_gain"
+set step_gain = "$&step_gain"
+
+* one decision per tone window
+set window = 22u
+foreach decision 0 1 2 3
+  if $decision > 0
+    resume
+  end
+  let window_end = $window + 5.848e-6
+  meas tran tone_high max v(atest) from=$window to=$&window_end
+  meas tran tone_low min v(atest) from=$window to=$&window_end
+  let ratio = (tone_high - tone_low) / 2 / $step_gain
+  echo "tester decision $decision ratio $&ratio"
+  if ratio > 0.757
+    alter v_flag dc = 1
+  else
+    alter v_flag dc = 0
+  end
+  let next_window = $window + 15e-6
+  set window = "$&next_window"
+end
+resume
+
+meas tran bit3 find v(c_t3) at=74.8u
+meas tran bit2 find v(c_t2) at=74.8u
+meas tran bit1 find v(c_t1) at=74.8u
+meas tran bit0 find v(c_t0) at=74.8u
+meas tran done_level find v(done) at=74.8u
+meas tran test_level find v(c_test) at=74.8u
+let code = 8*(bit3 > 0.5) + 4*(bit2 > 0.5) + 2*(bit1 > 0.5) + (bit0 > 0.5)
+let trim_done = (done_level > 0.5) * (test_level < 0.5)
+echo "calibrated_code = $&code"
+echo "calibrated_done = $&trim_done"
+.endc

@@ -1,0 +1,62 @@
+* ==============================================================================
+* top_logic.inc  trim_fsm in d_cosim, tester pins and input waveforms
+* ==============================================================================
+* Included by both decks of the top bench after filter.inc. The d_cosim model
+* opens trim_fsm.vvp in the run folder, where top.py copies it, because
+* ngspice lower-cases the path string.
+
+* ------------------------------------------------------------------------------
+* Digital side, 0/1 V levels
+* ------------------------------------------------------------------------------
+* c_mode is 0 for calibration and 1 for normal mode.
+v_mode  c_mode   0  dc 0
+v_clk   clk      0  pulse(0 1 0 1n 1n 49n 100n)
+v_rst   rst_n    0  pwl(0 0 0.5u 0 0.501u 1)
+v_wcal  w_cal    0  pwl(0 0 1u 0 1.001u 1 1.5u 1 1.501u 0)
+b_cal   cal      0  v=(1-v(c_mode))*v(w_cal)
+v_stb   strobe   0  pwl(0 0 28.3u 0 28.301u 1 28.8u 1 28.801u 0
++                        43.3u 0 43.301u 1 43.8u 1 43.801u 0
++                        58.3u 0 58.301u 1 58.8u 1 58.801u 0
++                        73.3u 0 73.301u 1 73.8u 1 73.801u 0)
+v_flag  flag     0  dc 0
+v_wload w_load   0  pwl(0 0 1u 0 1.001u 1 1.5u 1 1.501u 0)
+b_load  load     0  v=v(c_mode)*v(w_load)
+v_cin3  code3    0  dc 0
+v_cin2  code2    0  dc 0
+v_cin1  code1    0  dc 0
+v_cin0  code0    0  dc 0
+
+.model to_logic   adc_bridge in_low=0.5 in_high=0.5
+.model from_logic dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+.model trim_logic d_cosim simulation="ivlng" sim_args=["trim_fsm.vvp"]
+
+a_in    [clk rst_n cal flag strobe load code3 code2 code1 code0]
++       [d_clk d_rst d_cal d_flag d_stb d_load d_c3 d_c2 d_c1 d_c0] to_logic
+a_fsm   [d_clk d_rst d_cal d_flag d_stb d_load d_c3 d_c2 d_c1 d_c0]
++       [d_test d_t3 d_t2 d_t1 d_t0 d_busy d_done d_error] trim_logic
+a_out   [d_test d_t3 d_t2 d_t1 d_t0 d_busy d_done d_error]
++       [c_test c_t3 c_t2 c_t1 c_t0 busy done range_error] from_logic
+
+* pins at the supply level
+b_en    en       0  v=v(vdd)
+b_sel1  sel1     0  v=0
+b_sel0  sel0     0  v=0
+b_test  test     0  v=v(vdd)*v(c_test)
+b_t3    t3       0  v=v(vdd)*v(c_t3)
+b_t2    t2       0  v=v(vdd)*v(c_t2)
+b_t1    t1       0  v=v(vdd)*v(c_t1)
+b_t0    t0       0  v=v(vdd)*v(c_t0)
+
+* ------------------------------------------------------------------------------
+* Input waveforms
+* ------------------------------------------------------------------------------
+v_step  w_step   0  pwl(0 0 8u 0 8.01u 0.025 14u 0.025 14.01u 0)
+v_tcal  w_tcal   0  sin(0 0.05 0.684e6 14u 0 0)
+v_toni  w_toni   0  sin(0 0.05 1e6 0 0 0)
+v_tonq  w_tonq   0  sin(0 0.05 1e6 0 0 -90)
+v_sign  w_sign   0  pwl(0 1 15u 1 15.01u -1)
+b_bip   d_ip  s_ip  v=(1-v(c_mode))*(v(w_step)+v(w_tcal)) + v(c_mode)*v(w_toni)
+b_bin   d_in  s_in  v=-(1-v(c_mode))*v(w_step) - v(c_mode)*v(w_toni)
+b_bqp   d_qp  s_qp  v=v(c_mode)*v(w_sign)*v(w_tonq)
+b_bqn   d_qn  s_qn  v=-v(c_mode)*v(w_sign)*v(w_tonq)
+

@@ -1,0 +1,47 @@
+* ==============================================================================
+* ota.sp  Source-degenerated unit OTA with CMFB
+* ==============================================================================
+* One unit slice carries 0.6 uA per side at code 1000 and gives about 3 uS.
+* Size n scales every width (and divides the degeneration resistor), so Gm
+* ratios are set by n.
+
+.subckt ota inp inn outp outn vcm pb nb vcn vdd vss n=1
+
+* ------------------------------------------------------------------------------
+* Tails and input pair
+* ------------------------------------------------------------------------------
+xtailp  sp  pb   vdd  vdd  sg13_lv_pmos w={2u*n}  l=2u   ng={max(1,floor(n))}  ; 0.3 uA/um, gm/ID 14, Vsd,sat 0.14
+xtailn  sn  pb   vdd  vdd  sg13_lv_pmos w={2u*n}  l=2u   ng={max(1,floor(n))}
+xinp    outn inp sp   sp   sg13_lv_pmos w={1.5u*n} l=1u   ng={max(1,floor(n))}  ; 0.4 uA/um, gm/ID 16, short L for low Cgs
+xinn    outp inn sn   sn   sg13_lv_pmos w={1.5u*n} l=1u   ng={max(1,floor(n))}
+xdeg    sp  sn   vss       rppd         w=1u      l={730u/n}                   ; 2/gm, so gm*Rs = 1
+
+* Cgs against the degeneration gives about 0.25 deg of lag at 1 MHz, which
+* the filter reads as Q enhancement rising with frequency. This capacitor
+* puts a zero on it (8 fF per unit, from the ota bench phase sweep).
+xlead   sp  sn   cap_cmim     w={sqrt(n*8f/1.5e-3)} l={sqrt(n*8f/1.5e-3)}
+
+* ------------------------------------------------------------------------------
+* Cascoded sinks
+* ------------------------------------------------------------------------------
+xcasp   outp vcn xp   vss  sg13_lv_nmos w={3u*n}  l=1u   ng={max(1,floor(n))}  ; low gm/ID for Vgs headroom
+xcasn   outn vcn xn   vss  sg13_lv_nmos w={3u*n}  l=1u   ng={max(1,floor(n))}
+xsinkp  xp  nb   vss  vss  sg13_lv_nmos w={1.2u*n} l=4u  ng={max(1,floor(n))}  ; 0.48 uA, 80 % of the tail
+xsinkn  xn  nb   vss  vss  sg13_lv_nmos w={1.2u*n} l=4u  ng={max(1,floor(n))}
+xtrimp  xp  cm   vss  vss  sg13_lv_nmos w={0.3u*n} l=4u  ng=1                   ; 0.12 uA, CMFB share
+xtrimn  xn  cm   vss  vss  sg13_lv_nmos w={0.3u*n} l=4u  ng=1
+
+* ------------------------------------------------------------------------------
+* Common-mode feedback
+* ------------------------------------------------------------------------------
+* Two gate-sensing pairs leave the outputs unloaded. Their vcm halves feed the
+* diode, so a rising output pulls more sink current.
+xcmtp   tp  pb   vdd  vdd  sg13_lv_pmos w={0.4u*n} l=2u   ng=1                   ; 0.12 uA tail each
+xcmtn   tn  pb   vdd  vdd  sg13_lv_pmos w={0.4u*n} l=2u   ng=1
+xcmpo   vss  outp tp  tp   sg13_lv_pmos w={0.3u*n} l=2u   ng=1                   ; same density as the input pair
+xcmpr   cm   vcm  tp  tp   sg13_lv_pmos w={0.3u*n} l=2u   ng=1
+xcmno   vss  outn tn  tn   sg13_lv_pmos w={0.3u*n} l=2u   ng=1
+xcmnr   cm   vcm  tn  tn   sg13_lv_pmos w={0.3u*n} l=2u   ng=1
+xcmd    cm   cm   vss vss  sg13_lv_nmos w={0.3u*n} l=4u   ng=1                   ; mirrors 1:1 into each trim sink
+
+.ends ota
