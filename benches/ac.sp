@@ -43,7 +43,7 @@ let band_q = db(v(outqp) - v(outqn))
 let ripple_i = vecmax(band_i) - vecmin(band_i)
 let ripple_q = vecmax(band_q) - vecmin(band_q)
 let ripple_db = ripple_i
-if ripple_q > ripple_i
+if ripple_q gt ripple_i
   let ripple_db = ripple_q
 end
 set ripple_db = "$&ripple_db"
@@ -57,7 +57,7 @@ let image_q = db(v(outqp) - v(outqn))
 let irr_i = $wanted_i_1m - image_i
 let irr_q = $wanted_q_1m - image_q
 let irr_db = irr_i
-if irr_q < irr_i
+if irr_q lt irr_i
   let irr_db = irr_q
 end
 echo "irr_db = $&irr_db"

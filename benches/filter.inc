@@ -7,6 +7,7 @@
 * control pins itself or through pins.inc.
 
 .include cells/tgate.sp
+.include cells/gfsw.sp
 .include cells/amux.sp
 .include cells/cbiquad.sp
 .include cells/cpole.sp

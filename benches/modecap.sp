@@ -50,7 +50,7 @@ echo "c1_test_ff = $&c1_test"
 echo "c3_normal_ff = $c3_normal"
 echo "c3_test_ff = $&c3_test"
 let cap_delta_pct = abs(delta1)
-if abs(delta3) > cap_delta_pct
+if abs(delta3) gt cap_delta_pct
   let cap_delta_pct = abs(delta3)
 end
 echo "delta1_pct = $&delta1"

@@ -9,6 +9,7 @@ stability: common-mode loops of the filter nodes and the test buffer
 * follower into the pad. Codes 0000, 1000 and 1111 are run.
 
 .include cells/tgate.sp
+.include cells/gfsw.sp
 .include cells/cbiquad.sp
 .include cells/cpole.sp
 
@@ -52,7 +53,7 @@ foreach code 0 8 15
   alter v_ct2 dc = 0
   alter v_ct1 dc = 0
   alter v_ct0 dc = 0
-  if $code >= 8
+  if $code ge 8
     alter v_ct3 dc = 1
   end
   if $code = 15
@@ -70,7 +71,7 @@ foreach code 0 8 15
     meas ac phase find loop_deg at=unity
     let margin = 180 + phase
     echo "code $code node $node unity $&unity margin $&margin"
-    if margin < cmfb_worst
+    if margin lt cmfb_worst
       let cmfb_worst = margin
     end
   end
@@ -82,7 +83,7 @@ foreach code 0 8 15
   meas ac phase find loop_deg at=unity
   let margin = 180 + phase
   echo "code $code buffer unity $&unity margin $&margin"
-  if margin < buffer_worst
+  if margin lt buffer_worst
     let buffer_worst = margin
   end
 end

@@ -1,165 +1,125 @@
-bias start-up: fast and slow supply ramps, en edge
-* ==========================================================================
-* startup.sp  bias start-up from zero, three cases
-* ==========================================================================
+startup: bias settling after fast and slow supply ramps and an en edge
+* ==============================================================================
+* startup.sp  Start-up of the whole filter from all nodes at zero
+* ==============================================================================
+* Three transients from zero with uic: a 1 us supply ramp, a 100 us supply
+* ramp, and en rising at 20 us with the supply already up. The bias current is
+* read as the supply current of the whole filter in normal mode at code 1000,
+* since every branch of it is a copy of the bias lines. settle_us is the last
+* time the current is more than 5 % from its final value, counted from the end
+* of the ramp or from the en edge; the worst of the three is printed.
 
-* --------------------------------------------------------------------------
-* Corner (the sign-off tool supplies its own; delete this block there)
-* --------------------------------------------------------------------------
-* ss_cold: mos_ss res_wcs cap_wcs, vdd=1.08, -40
-* ss_hot:  mos_ss res_wcs cap_wcs, vdd=1.08, 85
-* ff_cold: mos_ff res_bcs cap_bcs, vdd=1.32, -40
-* ff_hot:  mos_ff res_bcs cap_bcs, vdd=1.32, 85
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.param vdd=1.2
-.temp 27
-* --------------------------------------------------------------------------
-* End of corner
-* --------------------------------------------------------------------------
+.include cells/tgate.sp
+.include cells/gfsw.sp
+.include cells/amux.sp
+.include cells/cbiquad.sp
+.include cells/cpole.sp
+.include cells/cbpf.sp
 
-.include ../cells/bias.sp
-.options method=gear reltol=1e-4
+.param tramp=1u ten=20u en0=1
 
-* ramp start and length, en edge time
-.param tramp=1u ten=0
+* ------------------------------------------------------------------------------
+* Supply and pins
+* ------------------------------------------------------------------------------
+v_sup   vdd      0  pwl(0 0 {tramp} {vdd})
+* en0 = 1 ties en to the supply; en0 = 0 holds it low until ten.
+v_cen   c_en     0  pwl(0 {en0} {ten} {en0} {ten+10n} 1)
+b_en    en       0  v=v(vdd)*v(c_en)
+b_t3    t3       0  v=v(vdd)
+r_t2    t2       0  10k
+r_t1    t1       0  10k
+r_t0    t0       0  10k
+r_test  test     0  10k
+r_sel1  sel1     0  10k
+r_sel0  sel0     0  10k
 
-* --------------------------------------------------------------------------
-* Supply, enable and code 1000
-* --------------------------------------------------------------------------
-VDD    vdd  0    pwl(0 0 {tramp} {vdd})
-VEN    enx  0    pwl(0 0 {ten+1n} 0 {ten+11n} {vdd})
-REN    enx  enr  1k
-* en follows the supply when ten is zero
-BEN    en   0    v=min(v(enr), v(vdd))
-RT3    vdd  t3   10k
-RT0    t0   0    10k
-RT1    t1   0    10k
-RT2    t2   0    10k
+* ------------------------------------------------------------------------------
+* Inputs at vcm through 1 kOhm per pin, loads as in the other benches
+* ------------------------------------------------------------------------------
+e_ip    r_ip     0  vcm 0 1
+e_in    r_in     0  vcm 0 1
+e_qp    r_qp     0  vcm 0 1
+e_qn    r_qn     0  vcm 0 1
+r_ip    r_ip  inip  1k
+r_in    r_in  inin  1k
+r_qp    r_qp  inqp  1k
+r_qn    r_qn  inqn  1k
 
-XB     en t0 t1 t2 t3 pb nb vcn vcm vdd 0 bias
-
-* --------------------------------------------------------------------------
-* Line loads and test devices
-* --------------------------------------------------------------------------
-CPB    pb   0    25p
-CNB    nb   0    15p
-CVCN   vcn  0    10p
-CVCM   vcm  0    5p
-XTP    dtp  pb   vdd  vdd  sg13_lv_pmos w=2u l=2u
-VTP    dtp  0    0
-XTN    dtn  nb   0    0    sg13_lv_nmos w=1.2u l=4u
-VTN    dtn  0    0.4
+xdut    inip inin inqp inqn outip outin outqp outqn atest vcm
++       en test t0 t1 t2 t3 sel0 sel1 vdd 0 cbpf
+c_oip   outip    0  0.5p
+c_oin   outin    0  0.5p
+c_oqp   outqp    0  0.5p
+c_oqn   outqn    0  0.5p
+c_pad   atest    0  20p
+r_pad   atest    0  1meg
 
 .control
 set num_threads=1
-save i(vtp) i(vtn)
+set worst = 0
+set failed = 0
 
-* --- fast ---
-alterparam tramp=1u
-alterparam ten=0
-reset
-tran 10n 60u 0 20n uic
-let ifin = i(vtp)[length(time)-1]
-let icheck = 1
-meas tran icheck find i(vtp) at=50u
-let lo = 0.95*ifin
-let hi = 1.05*ifin
-let tlo = -1
-let thi = 0
-meas tran tlo when i(vtp)=$&lo cross=last
-meas tran thi when i(vtp)=$&hi cross=last
-let ok = (ifin gt 0.1u) and (abs(icheck - ifin) lt 0.01*ifin) and (tlo gt 0)
-let t = tlo
-if thi gt tlo
-  let t = thi
-end
-let settle_fast = (t - 1u)*1e6
-if settle_fast lt 0
-  let settle_fast = 0
-end
-set valid_fast = $&ok
-set time_fast = $&settle_fast
-if ok
-  echo "settle_fast_us = $&settle_fast"
-else
-  echo "start-up failed: fast"
-end
-
-* --- slow ---
-alterparam tramp=100u
-alterparam ten=0
-reset
-tran 10n 160u 0 20n uic
-let ifin = i(vtp)[length(time)-1]
-let icheck = 1
-meas tran icheck find i(vtp) at=150u
-let lo = 0.95*ifin
-let hi = 1.05*ifin
-let tlo = -1
-let thi = 0
-meas tran tlo when i(vtp)=$&lo cross=last
-meas tran thi when i(vtp)=$&hi cross=last
-let ok = (ifin gt 0.1u) and (abs(icheck - ifin) lt 0.01*ifin) and (tlo gt 0)
-let t = tlo
-if thi gt tlo
-  let t = thi
-end
-let settle_slow = (t - 100u)*1e6
-if settle_slow lt 0
-  let settle_slow = 0
-end
-set valid_slow = $&ok
-set time_slow = $&settle_slow
-if ok
-  echo "settle_slow_us = $&settle_slow"
-else
-  echo "start-up failed: slow"
-end
-
-* --- en ---
-alterparam tramp=1u
-alterparam ten=20u
-reset
-tran 10n 80u 0 20n uic
-let ifin = i(vtp)[length(time)-1]
-let icheck = 1
-meas tran icheck find i(vtp) at=70u
-let lo = 0.95*ifin
-let hi = 1.05*ifin
-let tlo = -1
-let thi = 0
-meas tran tlo when i(vtp)=$&lo cross=last
-meas tran thi when i(vtp)=$&hi cross=last
-let ok = (ifin gt 0.1u) and (abs(icheck - ifin) lt 0.01*ifin) and (tlo gt 0)
-let t = tlo
-if thi gt tlo
-  let t = thi
-end
-let settle_en = (t - 20u)*1e6
-if settle_en lt 0
-  let settle_en = 0
-end
-set valid_en = $&ok
-set time_en = $&settle_en
-if ok
-  echo "settle_en_us = $&settle_en"
-else
-  echo "start-up failed: en"
-end
-
-* --- worst case ---
-* Results are kept in shell variables because every reset starts a new plot.
-if $valid_fast and $valid_slow and $valid_en
-  let settle = $time_fast
-  if $time_slow gt settle
-    let settle = $time_slow
+foreach case 1 2 3
+  if $case = 1
+    set name = fast
+    alterparam tramp=1u
+    alterparam en0=1
+    set tstop = 40u
+    set tstart = 1u
   end
-  if $time_en gt settle
-    let settle = $time_en
+  if $case = 2
+    set name = slow
+    alterparam tramp=100u
+    alterparam en0=1
+    set tstop = 140u
+    set tstart = 100u
   end
-  echo "settle_us = $&settle"
+  if $case = 3
+    set name = en
+    alterparam tramp=1u
+    alterparam en0=0
+    set tstop = 60u
+    set tstart = 20u
+  end
+  reset
+  save v_sup#branch
+  tran 20n $tstop 0 50n uic
+  let t_end = time[length(time)-1]
+  let t_a = t_end - 5u
+  let t_b = t_end - 10u
+  let idd = -v_sup#branch
+  meas tran i_final avg idd from=$&t_a to=$&t_end
+  meas tran i_before avg idd from=$&t_b to=$&t_a
+  if (abs(i_before - i_final) lt 0.01*i_final) and (i_final gt 100u)
+    let last_bad = -1
+    let out_of_band = time * (abs(idd - i_final) gt 0.05*i_final)
+    let last_bad = vecmax(out_of_band)
+    if last_bad lt 0
+      echo "startup case $name: the settling time could not be computed"
+      set failed = 1
+    end
+    let settle = (last_bad - $tstart) * 1e6
+    if settle lt 0
+      let settle = 0
+    end
+    let final_ua = i_final * 1e6
+    echo "startup case $name: settles in $&settle us to $&final_ua uA"
+    if settle gt $worst
+      set worst = "$&settle"
+    end
+    if $case = 3
+      meas tran i_off avg idd from=10u to=19u
+      let off_ua = i_off * 1e6
+      echo "idd_off_ua = $&off_ua"
+    end
+  else
+    echo "startup case $name: did not settle (final $&i_final A, 5 us before $&i_before A)"
+    set failed = 1
+  end
+end
+
+if $failed = 0
+  echo "settle_us = $worst"
 end
 .endc
 .end

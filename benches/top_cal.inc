@@ -23,7 +23,7 @@ set step_gain = "$&step_gain"
 * one decision per tone window
 set window = 22u
 foreach decision 0 1 2 3
-  if $decision > 0
+  if $decision gt 0
     resume
   end
   let window_end = $window + 5.848e-6
@@ -31,7 +31,7 @@ foreach decision 0 1 2 3
   meas tran tone_low min v(atest) from=$window to=$&window_end
   let ratio = (tone_high - tone_low) / 2 / $step_gain
   echo "tester decision $decision ratio $&ratio"
-  if ratio > 0.757
+  if ratio gt 0.757
     alter v_flag dc = 1
   else
     alter v_flag dc = 0
@@ -47,8 +47,8 @@ meas tran bit1 find v(c_t1) at=74.8u
 meas tran bit0 find v(c_t0) at=74.8u
 meas tran done_level find v(done) at=74.8u
 meas tran test_level find v(c_test) at=74.8u
-let code = 8*(bit3 > 0.5) + 4*(bit2 > 0.5) + 2*(bit1 > 0.5) + (bit0 > 0.5)
-let trim_done = (done_level > 0.5) * (test_level < 0.5)
+let code = 8*(bit3 gt 0.5) + 4*(bit2 gt 0.5) + 2*(bit1 gt 0.5) + (bit0 gt 0.5)
+let trim_done = (done_level gt 0.5) * (test_level lt 0.5)
 echo "calibrated_code = $&code"
 echo "calibrated_done = $&trim_done"
 .endc

@@ -13,8 +13,8 @@ meas tran bit2 find v(c_t2) at=27u
 meas tran bit1 find v(c_t1) at=27u
 meas tran bit0 find v(c_t0) at=27u
 meas tran test_level find v(c_test) at=27u
-let code = 8*(bit3 > 0.5) + 4*(bit2 > 0.5) + 2*(bit1 > 0.5) + (bit0 > 0.5)
-let normal = test_level < 0.5
+let code = 8*(bit3 gt 0.5) + 4*(bit2 gt 0.5) + 2*(bit1 gt 0.5) + (bit0 gt 0.5)
+let normal = test_level lt 0.5
 echo "loaded_code = $&code"
 echo "loaded_normal = $&normal"
 linearize v(outip) v(outin) v(outqp) v(outqn)

@@ -46,7 +46,7 @@ foreach bit 3 2 1 0
   let gain_tone = mag(v(atest))
   let ratio = gain_tone / $gain_pass
   echo "trim bit $bit ratio $&ratio"
-  if ratio > 0.757
+  if ratio gt 0.757
     alter v_ct$bit dc = 0
   else
     let trim_code = $trim_code + 2^$bit

@@ -17,7 +17,7 @@ set vdds    = ( 1.20 1.08  1.08   1.32    1.32   )
 set tcorners = ( 27 -40    85     -40     85     )
 
 let i = 1
-while i <= 5
+while i le 5
   set corner = $corners[$&i]
   set proc   = $procs[$&i]
   set cap    = $caps[$&i]

@@ -73,7 +73,7 @@ save v(vdd) v(pb) v(nb) v(vcn) v(vcm) v(hy) v(rt) i(vdd) i(vtp) i(vtn) i(vtn2) v
 tran 20n 280u 0 100n
 let c = 0
 echo "code   ipb_ua  inb_ua  ratio  inb175_ua  ratio175  vsg_rep    pb      nb      vcn     vcm     vds_snk  gm_us   gmR     ibias_ua"
-while c < 16
+while c lt 16
   let ta = 40u + c*15u + 9.5u
   let tb = 40u + c*15u + 14.5u
   meas tran ipb  find i(vtp)  at=$&ta

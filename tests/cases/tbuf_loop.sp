@@ -19,7 +19,7 @@ set tcorners   = ( 27 -40     85     -40     85     27      27      )
 shell sed -n -e "/^xinn/s/ out / fb /" -e "s/^.subckt tbuf in out/.subckt tbuf_open in out fb/" -e "s/^.ends tbuf/.ends tbuf_open/" -e "w tbuf_open.sp" $inputdir/../../cells/tbuf.sp
 
 let i = 1
-while i <= 7
+while i le 7
   set corner = $corners[$&i]
   set proc   = $procs[$&i]
   set cap    = $caps[$&i]

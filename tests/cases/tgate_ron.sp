@@ -15,7 +15,7 @@ set vcms    = ( 0.55 0.38  0.45   0.70    0.80   )
 set size = 1
 
 let i = 1
-while i <= 5
+while i le 5
   set corner = $corners[$&i]
   set proc   = $procs[$&i]
   set vsup   = $vdds[$&i]
