@@ -36,7 +36,7 @@ pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j 8
 
 pending:
 	@echo "Pending items (signoff/pending):"
