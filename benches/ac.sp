@@ -16,7 +16,7 @@ v_bqn   d_qn  s_qn  0
 .include benches/trim.inc
 
 .control
-* wanted sideband
+* wanted sideband, 10 kHz steps through the ripple band
 alter v_ip ac = 0.5
 alter v_in ac = -0.5
 alter @v_qp[acphase] = -90
@@ -36,12 +36,14 @@ meas ac upper_edge when relative_i = -3 fall=last
 let fc_mhz = (lower_edge + upper_edge) / 2 / 1e6
 set fc_mhz = "$&fc_mhz"
 
-* ripple over the fixed band
-ac lin 121 0.4e6 1.6e6
-let band_i = db(v(outip) - v(outin))
-let band_q = db(v(outqp) - v(outqn))
-let ripple_i = vecmax(band_i) - vecmin(band_i)
-let ripple_q = vecmax(band_q) - vecmin(band_q)
+* ripple over the fixed band, 0.4 to 1.6 MHz
+let in_band = (frequency ge 0.4e6) * (frequency le 1.6e6)
+let band_i = wanted_i * in_band - 1000 * (1 - in_band)
+let band_q = wanted_q * in_band - 1000 * (1 - in_band)
+let low_i = wanted_i * in_band + 1000 * (1 - in_band)
+let low_q = wanted_q * in_band + 1000 * (1 - in_band)
+let ripple_i = vecmax(band_i) - vecmin(low_i)
+let ripple_q = vecmax(band_q) - vecmin(low_q)
 let ripple_db = ripple_i
 if ripple_q gt ripple_i
   let ripple_db = ripple_q

@@ -1,17 +1,9 @@
 * ==============================================================================
 * filter.inc  Whole filter with supplies, sources and loads
 * ==============================================================================
-* Included by every bench of the filter. A bench drives the inputs by
-* connecting its own sources from nodes s_ip, s_in, s_qp and s_qn (the
-* vcm-referred trim sources) to nodes d_ip, d_in, d_qp and d_qn, and drives the
-* control pins itself or through pins.inc.
-
-.include cells/tgate.sp
-.include cells/gfsw.sp
-.include cells/amux.sp
-.include cells/cbiquad.sp
-.include cells/cpole.sp
-.include cells/cbpf.sp
+* Included by every bench of the filter at a steady supply. The bench drives
+* the inputs through the d_* hooks of dut.inc and the control pins itself or
+* through pins.inc.
 
 * ------------------------------------------------------------------------------
 * Supply and corner probes
@@ -22,30 +14,4 @@ v_pvtr  p_vtrim  0  {vtrim}
 v_pttr  p_ttrim  0  {ttrim}
 b_ptemp p_temp   0  v=temper
 
-* ------------------------------------------------------------------------------
-* Inputs, 1 kOhm per pin from the mixer at vcm
-* ------------------------------------------------------------------------------
-e_ip    r_ip     0  vcm 0 1
-e_in    r_in     0  vcm 0 1
-e_qp    r_qp     0  vcm 0 1
-e_qn    r_qn     0  vcm 0 1
-v_ip    s_ip  r_ip  dc 0 ac 0
-v_in    s_in  r_in  dc 0 ac 0
-v_qp    s_qp  r_qp  dc 0 ac 0
-v_qn    s_qn  r_qn  dc 0 ac 0
-r_ip    d_ip  inip  1k
-r_in    d_in  inin  1k
-r_qp    d_qp  inqp  1k
-r_qn    d_qn  inqn  1k
-
-* ------------------------------------------------------------------------------
-* Filter and loads
-* ------------------------------------------------------------------------------
-xdut    inip inin inqp inqn outip outin outqp outqn atest vcm
-+       en test t0 t1 t2 t3 sel0 sel1 vdd 0 cbpf
-c_oip   outip    0  0.5p
-c_oin   outin    0  0.5p
-c_oqp   outqp    0  0.5p
-c_oqn   outqn    0  0.5p
-c_pad   atest    0  20p
-r_pad   atest    0  1meg
+.include dut.inc

@@ -2,8 +2,8 @@ hd3: third harmonic of a quadrature tone at +1.0 MHz after trim
 * ==============================================================================
 * hd3.sp  Quadrature 200 mVppd tone at the IF
 * ==============================================================================
-* 0.1 V peak differential on each of I and Q, Q lagging. The record from 10 us
-* to 20 us is resampled at 5 ns for measure.py.
+* 0.1 V peak differential on each of I and Q, Q lagging. The record from 5 us
+* to 15 us is resampled at 5 ns for measure.py.
 
 .include benches/filter.inc
 .include benches/pins.inc
@@ -17,7 +17,7 @@ v_bqn   d_qn  s_qn  dc 0 sin(0 -0.05 1e6 0 0 -90)
 
 .control
 save outip outin outqp outqn
-tran 5n 20u 0 5n
+tran 5n 15u 0 5n
 linearize v(outip) v(outin) v(outqp) v(outqn)
 let out_i = v(outip) - v(outin)
 let out_q = v(outqp) - v(outqn)

@@ -15,8 +15,8 @@ v_bqn   d_qn  s_qn  0
 
 .control
 save vdd#branch
-tran 20n 20u 0 20n
-meas tran idd_avg avg i(vdd) from=10u to=20u
+tran 20n 10u 0 20n
+meas tran idd_avg avg i(vdd) from=5u to=10u
 let idd_ua = -idd_avg * 1e6
 echo "idd_ua = $&idd_ua"
 .endc

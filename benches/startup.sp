@@ -9,12 +9,7 @@ startup: bias settling after fast and slow supply ramps and an en edge
 * time the current is more than 5 % from its final value, counted from the end
 * of the ramp or from the en edge; the worst of the three is printed.
 
-.include cells/tgate.sp
-.include cells/gfsw.sp
-.include cells/amux.sp
-.include cells/cbiquad.sp
-.include cells/cpole.sp
-.include cells/cbpf.sp
+.include benches/dut.inc
 
 .param tramp=1u ten=20u en0=1
 
@@ -34,25 +29,12 @@ r_sel1  sel1     0  10k
 r_sel0  sel0     0  10k
 
 * ------------------------------------------------------------------------------
-* Inputs at vcm through 1 kOhm per pin, loads as in the other benches
+* Inputs at vcm through the 1 kOhm of dut.inc
 * ------------------------------------------------------------------------------
-e_ip    r_ip     0  vcm 0 1
-e_in    r_in     0  vcm 0 1
-e_qp    r_qp     0  vcm 0 1
-e_qn    r_qn     0  vcm 0 1
-r_ip    r_ip  inip  1k
-r_in    r_in  inin  1k
-r_qp    r_qp  inqp  1k
-r_qn    r_qn  inqn  1k
-
-xdut    inip inin inqp inqn outip outin outqp outqn atest vcm
-+       en test t0 t1 t2 t3 sel0 sel1 vdd 0 cbpf
-c_oip   outip    0  0.5p
-c_oin   outin    0  0.5p
-c_oqp   outqp    0  0.5p
-c_oqn   outqn    0  0.5p
-c_pad   atest    0  20p
-r_pad   atest    0  1meg
+v_bip   d_ip  s_ip  0
+v_bin   d_in  s_in  0
+v_bqp   d_qp  s_qp  0
+v_bqn   d_qn  s_qn  0
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ stop when time = 27.9u
 stop when time = 42.9u
 stop when time = 57.9u
 stop when time = 72.9u
-tran 10n 75u 0 10n
+tran 20n 75u 0 20n
 
 * passband gain from the differential step
 meas tran level_low avg v(atest) from=6.5u to=8u

@@ -7,7 +7,7 @@
 .control
 alter v_mode dc = 1
 save outip outin outqp outqn c_test c_t3 c_t2 c_t1 c_t0
-tran 10n 28u 0 10n
+tran 20n 28u 0 20n
 meas tran bit3 find v(c_t3) at=27u
 meas tran bit2 find v(c_t2) at=27u
 meas tran bit1 find v(c_t1) at=27u

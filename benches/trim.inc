@@ -6,7 +6,8 @@
 * differential input at 10 kHz, then the gain at 0.684 MHz with inip driven
 * alone. flag is 1 when the ratio is above 0.757, so the filter is too fast and
 * the trial bit is cleared. The corner's supply and temperature are restored
-* and the filter returned to normal mode with the found code.
+* and the filter returned to normal mode with the found code. A nan or a
+* ratio outside 0 to 2 stops the run without figures.
 
 .control
 op
@@ -46,6 +47,11 @@ foreach bit 3 2 1 0
   let gain_tone = mag(v(atest))
   let ratio = gain_tone / $gain_pass
   echo "trim bit $bit ratio $&ratio"
+  let valid = (ratio gt 0) * (ratio lt 2)
+  if valid ne 1
+    echo "trim: bit $bit gave ratio $&ratio, which is no tester reading"
+    quit
+  end
   if ratio gt 0.757
     alter v_ct$bit dc = 0
   else

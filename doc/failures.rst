@@ -31,3 +31,9 @@ Test buffer loop
     The first buffer bench had no loop break; it now reads the open loop as
     H/(1-H). The Miller capacitor went from 1.9 pF to 1.4 pF for a flat
     response, and the tgate NMOS was widened for its on-resistance.
+
+Decisions on a failed operating point
+    The trim routine read a nan ratio as "too slow" and went on to print a
+    code and figures. Fix: the ratio must lie between 0 and 2, and the run
+    stops without figures otherwise. The supply current and the node
+    voltages are not yet checked after each operating point.
