@@ -8,10 +8,13 @@
 * ------------------------------------------------------------------------------
 * Supply and corner probes
 * ------------------------------------------------------------------------------
-vdd     vdd      0  {vdd}
-v_pvdd  p_vdd    0  {vdd}
-v_pvtr  p_vtrim  0  {vtrim}
-v_pttr  p_ttrim  0  {ttrim}
+* The supply is set by v_csup, and vdd is the ammeter.
+v_csup  c_sup    0  dc {vdd}
+vdd     vdd  c_sup  0
+.csparam corner_vdd = {vdd}
+.csparam trim_vdd = {vtrim}
+.csparam trim_temp = {ttrim}
+
 b_ptemp p_temp   0  v=temper
 
 .include dut.inc

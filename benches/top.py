@@ -86,7 +86,7 @@ def main():
     calibration = run(folder, "calibration", deck(
         "top: calibration at the trim supply and temperature",
         [f"option temp = {float(environment('SIGNOFF_TTRIM'))}",
-         f"alter vdd dc = {float(environment('SIGNOFF_VTRIM'))}"],
+         f"alter v_csup dc = {float(environment('SIGNOFF_VTRIM'))}"],
         "top_cal.inc"))
     code = figure(calibration, "calibrated_code")
     if figure(calibration, "calibrated_done") != 1:

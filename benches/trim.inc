@@ -5,47 +5,127 @@
 * tester's rule is applied to AC results at atest: the passband gain from a
 * differential input at 10 kHz, then the gain at 0.684 MHz with inip driven
 * alone. flag is 1 when the ratio is above 0.757, so the filter is too fast and
-* the trial bit is cleared. The corner's supply and temperature are restored
-* and the filter returned to normal mode with the found code. A nan or a
-* ratio outside 0 to 2 stops the run without figures.
+* the trial bit is cleared.
+*
+* gmin and source stepping fail on this circuit at slow and cold, and at other
+* corners under mismatch. Each state is therefore reached by a transient: from
+* all nodes at zero for the first one, then from the last state with the new
+* code or the corner's supply and temperature. The deck is sourced again with
+* nodesets and .ic cards from the settled state, so the operating point of
+* every analysis that follows converges by Newton alone. Newton needs reltol
+* 1e-3 for that at slow and cold; at 1e-4 it wanders off even from the exact
+* state. The run stops without
+* figures on a nan, a dead or runaway supply current, a state that has not
+* settled, or a ratio that is no tester reading.
 
 .control
-op
-let corner_vdd = v(p_vdd)
-let corner_temp = v(p_temp)
-let trim_vdd = v(p_vtrim)
-let trim_temp = v(p_ttrim)
-set corner_vdd = "$&corner_vdd"
-set corner_temp = "$&corner_temp"
 set trim_vdd = "$&trim_vdd"
 set trim_temp = "$&trim_temp"
+set corner_vdd = "$&corner_vdd"
 
-* trim conditions
+* the deck's own temperature is the corner's
+tran 1n 2n 0 1n uic
+let corner_temp = v(p_temp)[0]
+set corner_temp = "$&corner_temp"
+
+* ------------------------------------------------------------------------------
+* Trim conditions, test mode, code 1000
+* ------------------------------------------------------------------------------
+set state_test = 1
+set state_t3 = 1
+set state_t2 = 0
+set state_t1 = 0
+set state_t0 = 0
+set state_vdd = $trim_vdd
+set trim_code = 0
 option temp = $trim_temp
-alter vdd dc = $trim_vdd
+alter v_csup dc = $trim_vdd
 alter v_ctest dc = 1
 alter v_cs1 dc = 0
 alter v_cs0 dc = 0
-alter v_qp ac = 0
-alter v_qn ac = 0
 
-* binary search from the MSB
-alter v_ct3 dc = 0
-set trim_code = 0
-foreach bit 3 2 1 0
-  alter v_ct$bit dc = 1
+* The first operating point only seeds the state. Where gmin and source
+* stepping fail, ngspice's transient fallback finds it, so it is checked and
+* settled again by the first transient below before any reading is taken.
+op
+let supply_ua = -i(vdd) * 1e6
+let healthy = (supply_ua gt 150) * (supply_ua lt 2500) * (v(vcm) gt 0.25)
+if healthy ne 1
+  echo "trim: no running state at the trim conditions (supply $&supply_ua uA)"
+  quit
+end
+wrnodev state.ic
+shell python3 \$ROOT/benches/nodeset.py --both run.sp state.ic state.sp
+source state.sp
+option reltol=1e-3
+option temp = $trim_temp
+alter v_csup dc = $trim_vdd
+alter v_ctest dc = 1
+alter v_cs1 dc = 0
+alter v_cs0 dc = 0
+set settle = 10e-6
 
+foreach bit 3 2 1 0 -1
+  * ----------------------------------------------------------------------------
+  * Settle into the state and reload from it
+  * ----------------------------------------------------------------------------
+  save vdd#branch vcm outip outin outqp outqn
+  tran 50n $settle 0 100n uic
+  let last = length(time) - 1
+  let early = length(time) - 21
+  let supply_ua = -i(vdd)[last] * 1e6
+  let drift = abs(i(vdd)[last] - i(vdd)[early]) / abs(i(vdd)[last])
+  let offset = abs(v(outip)[last] - v(outin)[last]) + abs(v(outqp)[last] - v(outqn)[last])
+  * A latched output in normal mode is the circuit's own answer, for the
+  * AC figures to show, so the offset is checked in test mode only.
+  let healthy = (supply_ua gt 150) * (supply_ua lt 2500) * (v(vcm)[last] gt 0.25) * (drift lt 0.01)
+  if $state_test = 1
+    let healthy = healthy * (offset lt 0.2)
+  end
+  if healthy ne 1
+    echo "trim: no settled state before step $bit (supply $&supply_ua uA, drift $&drift, offset $&offset V)"
+    quit
+  end
+  wrnodev state.ic
+  shell python3 \$ROOT/benches/nodeset.py --both run.sp state.ic state.sp
+  source state.sp
+  option reltol=1e-3
+  if $bit ge 0
+    option temp = $trim_temp
+  end
+  alter v_csup dc = $state_vdd
+  alter v_ctest dc = $state_test
+  alter v_cs1 dc = 0
+  alter v_cs0 dc = 0
+  alter v_ct3 dc = $state_t3
+  alter v_ct2 dc = $state_t2
+  alter v_ct1 dc = $state_t1
+  alter v_ct0 dc = $state_t0
+  op
+  let supply_ua = -i(vdd) * 1e6
+  let healthy = (supply_ua gt 150) * (supply_ua lt 2500) * (v(vcm) gt 0.25)
+  if healthy ne 1
+    echo "trim: no operating point before step $bit (supply $&supply_ua uA)"
+    quit
+  end
+  if $bit lt 0
+    break
+  end
+
+  * ----------------------------------------------------------------------------
+  * Tester reading
+  * ----------------------------------------------------------------------------
+  * Each AC run repeats the op just checked, from the same nodesets.
   alter v_ip ac = 0.5
   alter v_in ac = -0.5
   ac lin 1 10e3 10e3
   let gain_pass = mag(v(atest))
   set gain_pass = "$&gain_pass"
-
   alter v_ip ac = 1
   alter v_in ac = 0
   ac lin 1 0.684e6 0.684e6
-  let gain_tone = mag(v(atest))
-  let ratio = gain_tone / $gain_pass
+  let ratio = mag(v(atest)) / $gain_pass
+  alter v_ip ac = 0
   echo "trim bit $bit ratio $&ratio"
   let valid = (ratio gt 0) * (ratio lt 2)
   if valid ne 1
@@ -53,18 +133,37 @@ foreach bit 3 2 1 0
     quit
   end
   if ratio gt 0.757
-    alter v_ct$bit dc = 0
+    set state_t$bit = 0
   else
     let trim_code = $trim_code + 2^$bit
     set trim_code = "$&trim_code"
   end
-end
 
-* back to the corner in normal mode
-alter v_ip ac = 0
-alter v_in ac = 0
-alter v_ctest dc = 0
-option temp = $corner_temp
-alter vdd dc = $corner_vdd
+  * ----------------------------------------------------------------------------
+  * Next trial code, or the corner in normal mode after the last bit
+  * ----------------------------------------------------------------------------
+  set settle = 10e-6
+  if $bit = 3
+    set state_t2 = 1
+  end
+  if $bit = 2
+    set state_t1 = 1
+  end
+  if $bit = 1
+    set state_t0 = 1
+  end
+  if $bit = 0
+    set settle = 15e-6
+    set state_test = 0
+    set state_vdd = $corner_vdd
+    option temp = $corner_temp
+  end
+  alter v_csup dc = $state_vdd
+  alter v_ctest dc = $state_test
+  alter v_ct3 dc = $state_t3
+  alter v_ct2 dc = $state_t2
+  alter v_ct1 dc = $state_t1
+  alter v_ct0 dc = $state_t0
+end
 echo "code = $trim_code"
 .endc

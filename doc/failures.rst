@@ -35,5 +35,28 @@ Test buffer loop
 Decisions on a failed operating point
     The trim routine read a nan ratio as "too slow" and went on to print a
     code and figures. Fix: the ratio must lie between 0 and 2, and the run
-    stops without figures otherwise. The supply current and the node
-    voltages are not yet checked after each operating point.
+    stops without figures otherwise. The supply current, vcm and the output
+    offsets are now checked after every transient and operating point of the
+    trim routine as well.
+
+Operating point at slow and cold
+    At ss_cold every operating point of the filter fell through gmin and
+    source stepping to ngspice's transient fallback (about 50 s each), and in
+    the Monte Carlo runs at ss_cold most of them did, so one sample took up
+    to 8 minutes and the whole CI run about an hour. Short runs at
+    ss, -40 C, 1.08 V showed three separate causes. The bias alone already
+    fails from scratch (it converges at -30 C), and dropping the off legs of
+    trim bits 0 and 1 made a part of it converge. The filter on ideal bias
+    sources fails with reltol 1e-4 even from nodesets of its own exact state,
+    and converges in 9 iterations with reltol 1e-3. Nodesets taken at another
+    code mislead gmin stepping. Fix: every trim DAC leg now always conducts
+    and is steered to a rail when its bit is off, so no leg floats. The trim
+    routine reaches each state by a short transient from the last one, sources
+    the deck again with nodesets and .ic cards from the settled state, and
+    runs every later operating point with reltol 1e-3, where Newton converges
+    directly. The nominal runs at the five corners give the same figures as
+    before to the last digit and use no transient fallback. In a trial
+    Monte Carlo run of 8 samples at ss_cold, 3 samples still stopped: in two
+    the operating point after the reload fell to a dead bias, and one
+    transient stopped on a time step. Those samples give no figure, and the
+    cause is not yet found.

@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# nodeset.py  Reload a deck with nodesets from its running state
+# ==============================================================================
+"""Write DECK again with its control blocks removed and one .nodeset line for
+every node voltage that ngspice's wrnodev left in NODES (.ic lines with --ic,
+both with --both).
+A bench sources the result, so that each later operating point starts from
+the running state and converges without gmin stepping, or a transient with
+uic starts from it.  Nothing is written on any fault, so the source command
+that follows fails and voids the run."""
+
+import re
+import sys
+from pathlib import Path
+
+NODE = re.compile(r"^\.ic v\(([^()\s]+)\) = (\S+)$")
+
+
+class NodesetError(Exception):
+    pass
+
+
+def netlist(text):
+    lines, inside = [], False
+    for line in text.splitlines():
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            if inside:
+                raise NodesetError("nested .control")
+            inside = True
+        elif word.startswith(".endc"):
+            if not inside:
+                raise NodesetError(".endc without .control")
+            inside = False
+        elif not inside and word != ".end":
+            lines.append(line)
+    if inside:
+        raise NodesetError(".control without .endc")
+    if not lines:
+        raise NodesetError("empty deck")
+    return lines
+
+
+def driven(lines):
+    """Nodes that a top-level independent voltage source holds against ground."""
+    nodes, depth = set(), 0
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            depth += 1
+        elif head == ".ends":
+            depth -= 1
+        elif depth == 0 and head[0] == "v" and len(words) > 2 and words[2] == "0":
+            nodes.add(words[1].lower())
+    return nodes
+
+
+def nodesets(text, skip=frozenset(), cards=(".nodeset",)):
+    sets = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith(".ic "):
+            continue
+        if "#branch" in line:
+            continue
+        match = NODE.match(line.strip())
+        if not match:
+            raise NodesetError(f"line {number}: cannot read '{line.strip()}'")
+        if match.group(1).lower() in skip:
+            continue
+        value = float(match.group(2))
+        if value != value or abs(value) > 1e3:
+            raise NodesetError(f"line {number}: {match.group(1)} = {value} is not a running state")
+        sets += [f"{card} v({match.group(1)}) = {match.group(2)}" for card in cards]
+    if not sets:
+        raise NodesetError("no node voltages")
+    return sets
+
+
+def main(arguments):
+    modes = {"--nodeset": (".nodeset",), "--ic": (".ic",), "--both": (".nodeset", ".ic")}
+    cards = modes["--nodeset"]
+    if arguments[:1] and arguments[0] in modes:
+        cards, arguments = modes[arguments[0]], arguments[1:]
+    if len(arguments) != 3:
+        print("usage: nodeset.py [--nodeset | --ic | --both] DECK NODES OUT", file=sys.stderr)
+        return 2
+    deck, nodes, out = map(Path, arguments)
+    out.unlink(missing_ok=True)
+    try:
+        lines = netlist(deck.read_text())
+        lines += nodesets(nodes.read_text(), driven(lines), cards) + [".end", ""]
+    except (OSError, ValueError, NodesetError) as error:
+        print(f"nodeset.py: {error}", file=sys.stderr)
+        return 1
+    partial = out.with_name(out.name + ".part")
+    partial.write_text("\n".join(lines))
+    partial.replace(out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
