@@ -43,7 +43,9 @@ def netlist(text):
 
 
 def driven(lines):
-    """Nodes that a top-level independent voltage source holds against ground."""
+    """Nodes that a top-level voltage source, controlled source or B source
+    holds. An .ic card on such a node fights the source at the first step of
+    a transient with uic."""
     nodes, depth = set(), 0
     for line in lines:
         words = line.split()
@@ -54,8 +56,9 @@ def driven(lines):
             depth += 1
         elif head == ".ends":
             depth -= 1
-        elif depth == 0 and head[0] == "v" and len(words) > 2 and words[2] == "0":
-            nodes.add(words[1].lower())
+        elif depth == 0 and head[0] in "veb" and len(words) > 2:
+            nodes.update(word.lower() for word in words[1:3])
+    nodes.discard("0")
     return nodes
 
 

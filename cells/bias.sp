@@ -67,7 +67,6 @@ XS0B   b1   pg   vdd  vdd  sg13_lv_pmos w=6u l=2u ng=10   ; 1:1, 0.6 um fingers 
 XS0E   e0   pg   vdd  vdd  sg13_lv_pmos w=0.56u  l=2u     ; +9.75 %, one finger
 XS0SN  b1   tp0  e0   vss  sg13_lv_nmos w=0.5u l=0.13u
 XS0SP  b1   tn0  e0   vdd  sg13_lv_pmos w=0.5u l=0.13u
-XS0D   e0   tn0  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 
 * stage 1 diode
 XD1N   x2   b1   vss  vss  sg13_lv_nmos w=2u l=8u ng=5     ; 0.4 um fingers as the extra leg
@@ -80,7 +79,6 @@ XS1EN  x4   b1   vss  vss  sg13_lv_nmos w=0.409u l=8u     ; +20.45 %, one finger
 XS1EC  e1   vcc  x4   vss  sg13_lv_nmos w=0.41u l=0.5u
 XS1SN  p2   tp1  e1   vss  sg13_lv_nmos w=0.5u l=0.13u
 XS1SP  p2   tn1  e1   vdd  sg13_lv_pmos w=0.5u l=0.13u
-XS1D   e1   tp1  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u
 
 * stage 2 diode
 XP2    p2   p2   vdd  vdd  sg13_lv_pmos w=6u l=2u ng=20   ; 0.3 um fingers as the extra leg
@@ -90,7 +88,6 @@ XS2B   b3   p2   vdd  vdd  sg13_lv_pmos w=6u l=2u ng=20   ; 1:1
 XS2E   e2   p2   vdd  vdd  sg13_lv_pmos w=2.705u l=2u ng=9 ; +45.08 %
 XS2SN  b3   tp2  e2   vss  sg13_lv_nmos w=0.5u l=0.13u
 XS2SP  b3   tn2  e2   vdd  sg13_lv_pmos w=0.5u l=0.13u
-XS2D   e2   tn2  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 
 * stage 3 diode
 XD3N   x5   b3   vss  vss  sg13_lv_nmos w=2u l=4u         ; twice stage 1, it carries up to 2.3 uA
@@ -103,7 +100,6 @@ XS3EN  x7   b3   vss  vss  sg13_lv_nmos w=2.07u l=4u     ; 1.0244, with the swit
 XS3EC  e3   vcc  x7   vss  sg13_lv_nmos w=4.14u l=0.5u
 XS3SN  pb   tp3  e3   vss  sg13_lv_nmos w=1u l=0.13u
 XS3SP  pb   tn3  e3   vdd  sg13_lv_pmos w=1u l=0.13u
-XS3D   e3   tp3  vdd  vdd  sg13_lv_pmos w=1u l=0.13u
 
 * --------------------------------------------------------------------------
 * pb line

@@ -43,10 +43,10 @@ M1      Opening the cross-coupling removes the Gf   major     gfsw puts dummy MI
         different node capacitance                                                                          Not yet checked on an extracted layout
 A1      NMOS input pair: intrinsic gain about 30    major     PMOS input pair with bulk on source,          ota bench: Gm*Rout 41.5 dB at tt, below
         at L = 2 um, too low for Gm*Rout                      cascoded NMOS sinks                           46 dB, still open (see R4)
-F3      Operating points at ss_cold fell through    major     Trim DAC legs steered to a rail when off;     ac, hd3, noise and idd at the five corners
-        to ngspice's transient fallback, and a                states reached by transients and reloaded     with no transient fallback; Monte Carlo
-        Monte Carlo sample decided on one                     with nodesets, reltol 1e-3 for Newton         samples that leave the running state stop
-                                                                                                            without figures (open, pending)
+F3      Operating points at ss_cold fell through    major     States reached by transients and reloaded     ac, hd3, noise and idd at the five corners
+        to ngspice's transient fallback, and a                with nodesets, reltol 1e-3 for Newton, the    with no transient fallback after the seed;
+        Monte Carlo sample decided on one                     run stops on a dead or unsettled state        Monte Carlo samples that leave the running
+                                                                                                            state stop without figures (open, pending)
 F5      The ota and modecap benches fed no row,     minor     Own rows ota_gain (min 46 dB) and             ota and modecap at the five corners in
         so CI never ran them                                  mode_capacitance (max 0.25 %)                 every CI run; ota_gain is pending
 F7      The review table held R1 to R9 as one       minor     One line per finding                          This table

@@ -43,20 +43,31 @@ Operating point at slow and cold
     At ss_cold every operating point of the filter fell through gmin and
     source stepping to ngspice's transient fallback (about 50 s each), and in
     the Monte Carlo runs at ss_cold most of them did, so one sample took up
-    to 8 minutes and the whole CI run about an hour. Short runs at
-    ss, -40 C, 1.08 V showed three separate causes. The bias alone already
-    fails from scratch (it converges at -30 C), and dropping the off legs of
-    trim bits 0 and 1 made a part of it converge. The filter on ideal bias
-    sources fails with reltol 1e-4 even from nodesets of its own exact state,
-    and converges in 9 iterations with reltol 1e-3. Nodesets taken at another
-    code mislead gmin stepping. Fix: every trim DAC leg now always conducts
-    and is steered to a rail when its bit is off, so no leg floats. The trim
-    routine reaches each state by a short transient from the last one, sources
-    the deck again with nodesets and .ic cards from the settled state, and
-    runs every later operating point with reltol 1e-3, where Newton converges
-    directly. The nominal runs at the five corners give the same figures as
-    before to the last digit and use no transient fallback. In a trial
-    Monte Carlo run of 8 samples at ss_cold, 3 samples still stopped: in two
-    the operating point after the reload fell to a dead bias, and one
-    transient stopped on a time step. Those samples give no figure, and the
-    cause is not yet found.
+    to 8 minutes and the whole CI run about an hour. Short runs at ss,
+    -40 C, 1.08 V showed two causes. The bias alone already fails from
+    scratch there (it converges at -30 C). The filter on ideal bias sources
+    fails with reltol 1e-4 even from nodesets of its own exact state, and
+    converges in 9 iterations with reltol 1e-3. Nodesets taken at another
+    code mislead gmin stepping. Fix: the trim routine takes one seed
+    operating point at the trim conditions and reaches every later state (the
+    next trial code, then the corner in normal mode) by a short transient
+    from the last one. It sources the deck again with nodesets and .ic cards
+    from the settled state and runs every later operating point with reltol
+    1e-3, where Newton converges directly. The nominal runs at the five
+    corners give the same figures as before and use no transient fallback
+    after the seed.
+
+Transients from .ic cards
+    The first version of the reload wrote .ic cards on the nodes that the
+    bench's own sources hold (the vcm-referred input sources), and the
+    transients with uic stopped on a time step at ss at once. Fix: nodeset.py
+    skips every node of a top-level voltage, controlled or B source. At ff
+    the same transients still stopped after 0.2 us, and with rshunt=1e12
+    (1 TOhm from every node to ground, far below any junction leakage) they
+    run. The node that floats is not yet found.
+
+Steered trim DAC legs
+    Steering the off legs of the trim DAC to a rail, instead of leaving them
+    open, let the seed operating point of the bias converge at ss_cold, but
+    the start-up bench then stopped on a time step at ss_cold. It was taken
+    out again, since the transient reload no longer needs it.

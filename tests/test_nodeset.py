@@ -12,6 +12,8 @@ import nodeset  # noqa: E402
 
 DECK = """bench title
 vdd     vdd  0  1.2
+e_ref   ref  0  n1 0 1
+v_chain src  ref 0
 .subckt cell a b
 v1 a 0 0.5
 .ends cell
@@ -25,6 +27,8 @@ op
 
 NODES = """* Intermediate Transient Solution
 .ic v(vdd) = 1.2
+.ic v(ref) = 0.612
+.ic v(src) = 0.612
 .ic v(n1) = 0.612
 .ic v(x1.n2) = 0.0451
 .ic v(vdd#branch) = -3e-4
@@ -48,7 +52,7 @@ def test_nodesets_keep_the_netlist_and_skip_driven_nodes(tmp_path):
     assert ".control" not in lines and "op" not in lines
     assert ".nodeset v(n1) = 0.612" in lines
     assert ".nodeset v(x1.n2) = 0.0451" in lines
-    assert not any("v(vdd)" in line or "#branch" in line for line in lines)
+    assert not any(word in line for line in lines for word in ("v(vdd)", "v(ref)", "v(src)", "#branch"))
     assert lines[-1] == ".end"
 
 

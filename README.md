@@ -21,28 +21,53 @@ state machine (trim_fsm).
 
 ## Results (schematic, first cut)
 
-Every figure below is from the schematic netlists (no layout exists yet), from
-`signoff sim signoff/cbpf.toml BENCH --corner C` runs of 22 December 2026.
+Every figure below is from the schematic netlists (no layout exists yet),
+from `signoff sim signoff/cbpf.toml BENCH --corner C --samples 0` runs of
+commit dba2e9d on 23 December 2026. The corners are named in the order
+tt / ss_cold / ss_hot / ff_cold / ff_hot.
 
 | Row | Figure | Corner | Run |
 |---|---|---|---|
 | function_typical (top.irr_db, min 30 dB) | 33.8 dB, code 1001 | tt | top bench |
-| image_rejection (min 30 dB) | 34.1 / 34.1 / 34.3 / 33.3 / 34.4 dB | tt / ss_cold / ss_hot / ff_cold / ff_hot | ac bench |
-| centre_frequency (0.95 to 1.05 MHz) | 1.022 / 1.018 / 0.984 / **1.092** / 1.002 MHz | same order | ac bench |
-| passband_ripple (max 1.5 dB) | 1.29 / 1.23 / **1.99** / **1.82** / 1.20 dB | same order | ac bench |
+| image_rejection (min 30 dB) | 34.1 / 34.1 / 34.3 / 33.3 / 34.5 dB | all five | ac bench |
+| centre_frequency (0.95 to 1.05 MHz) | 1.022 / 1.018 / 0.984 / **1.092** / 1.000 MHz | all five | ac bench |
+| passband_ripple (max 1.5 dB) | 1.29 / 1.23 / **1.99** / **1.82** / 1.22 dB | all five | ac bench |
+| trim code | 1000 / 1110 / 1110 / 0001 / 0001 | all five | ac bench |
+| hd3 (max -40 dBc, stretch -50) | -59.3 / -60.8 / -70.2 / -48.1 / -56.4 dBc | all five | hd3 bench |
+| input_noise (max 150 uVrms) | 82 / 75 / 95 / 69 / 88 uVrms | all five | noise bench |
+| supply_current (max 900 uA) | 612 uA | tt | idd bench |
 | cmfb_stability / buffer_stability (min 45 deg) | 88.7 / 65.1 deg | tt | stability bench |
 | bias_startup (max 20 us) | 6.1 us | tt | startup bench |
-| mode capacitance goal (max 0.25 %) | 0.0014 % | tt | modecap bench |
+| ota_gain (own row, min 46 dB) | **41.5 dB** | tt | ota bench |
+| mode_capacitance (own row, max 0.25 %) | 0.0014 % | tt | modecap bench |
 
-Bold figures miss their limit and are listed in signoff/pending. Figures at
-the other corners and rows (hd3, noise, idd, Monte Carlo) come from the
-`signoff run` report in build/signoff/cbpf/report.json. The one whole run of
-`.ci/run` on a clean clone with an empty HOME took 27 min 40 s wall time (198
-CPU minutes on 8 cores) and ended in SIGNOFF FAIL: image_rejection_mc,
-cmfb_stability, buffer_stability and the modecap goal failed without being on
-the pending list. They are now listed in signoff/pending; CI has not been run
-again since, so it is not yet known to be green. hd3 missed only its stretch
-row (-48.1 dBc at ff_cold against -50).
+Bold figures miss their limit and are listed in signoff/pending, with the
+Monte Carlo row and the stability rows at the other corners. The whole
+`signoff run` of CI reports every row at every corner in
+build/signoff/cbpf/report.json.
+
+## Simulation time
+
+After one seed operating point, the trim routine reaches each trim state and
+the corner by short transients and reloads the deck with nodesets from the
+settled state, so no later operating point needs ngspice's transient
+fallback. One run of each
+bench took the CPU time below (one ngspice thread, eight runs side by side,
+23 December 2026). The budget of a CI run counts every corner and sample that
+signoff runs, and must stay under 30 minutes of wall time on 8 cores.
+
+| Bench | One run | Runs in CI | Budget |
+|---|---|---|---|
+| ac | 70 to 95 s | 5 corners, 60 Monte Carlo samples, 5 under the planted fault | 100 s each |
+| hd3 | 150 to 160 s | 5 | 180 s each |
+| noise | 65 to 90 s | 5 | 100 s each |
+| idd | 72 to 91 s | 1 | 100 s |
+| stability | 43 s | 5 | 60 s each |
+| startup | 127 s | 5 | 150 s each |
+| top | 770 s | 1 | 15 min |
+| ota, modecap | 3 to 4 s | 5 each | 10 s each |
+
+CI_SENTENCE
 
 ## Commands
 
