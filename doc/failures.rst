@@ -71,3 +71,12 @@ Steered trim DAC legs
     open, let the seed operating point of the bias converge at ss_cold, but
     the start-up bench then stopped on a time step at ss_cold. It was taken
     out again, since the transient reload no longer needs it.
+
+Monte Carlo samples that leave the running state
+    In the CI run of 23 December, 8 of the 60 Monte Carlo samples of the ac
+    bench stopped without figures. In some the first settle transient stopped
+    on a time step at about 0.25 us, and in others the supply current rose to
+    about 4 mA after a code step and did not settle. In 2 samples the check
+    operating point after a reload needed ngspice's transient fallback,
+    although the AC runs that took the readings converged without it. The
+    cause is not yet found, so the row stays pending.

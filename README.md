@@ -23,23 +23,24 @@ state machine (trim_fsm).
 
 Every figure below is from the schematic netlists (no layout exists yet),
 from `signoff sim signoff/cbpf.toml BENCH --corner C --samples 0` runs of
-commit dba2e9d on 23 December 2026. The corners are named in the order
+commit 00af7ef on 23 December 2026. The corners are named in the order
 tt / ss_cold / ss_hot / ff_cold / ff_hot.
 
 | Row | Figure | Corner | Run |
 |---|---|---|---|
 | function_typical (top.irr_db, min 30 dB) | 33.8 dB, code 1001 | tt | top bench |
-| image_rejection (min 30 dB) | 34.1 / 34.1 / 34.3 / 33.3 / 34.5 dB | all five | ac bench |
-| centre_frequency (0.95 to 1.05 MHz) | 1.022 / 1.018 / 0.984 / **1.092** / 1.000 MHz | all five | ac bench |
-| passband_ripple (max 1.5 dB) | 1.29 / 1.23 / **1.99** / **1.82** / 1.22 dB | all five | ac bench |
+| function (top.irr_db, min 30 dB) | 33.8 / 33.8 / 33.9 / 33.8 / 34.6 dB, codes 1001 / 1111 / 1111 / 0001 / 0001 | all five | top bench |
+| image_rejection (min 30 dB) | 34.1 / 34.1 / 34.3 / 33.3 / 34.4 dB | all five | ac bench |
+| centre_frequency (0.95 to 1.05 MHz) | 1.022 / 1.018 / 0.984 / **1.092** / 1.002 MHz | all five | ac bench |
+| passband_ripple (max 1.5 dB) | 1.29 / 1.23 / **1.99** / **1.82** / 1.20 dB | all five | ac bench |
 | trim code | 1000 / 1110 / 1110 / 0001 / 0001 | all five | ac bench |
 | hd3 (max -40 dBc, stretch -50) | -59.3 / -60.8 / -70.2 / -48.1 / -56.4 dBc | all five | hd3 bench |
 | input_noise (max 150 uVrms) | 82 / 75 / 95 / 69 / 88 uVrms | all five | noise bench |
 | supply_current (max 900 uA) | 612 uA | tt | idd bench |
-| cmfb_stability / buffer_stability (min 45 deg) | 88.7 / 65.1 deg | tt | stability bench |
-| bias_startup (max 20 us) | 6.1 us | tt | startup bench |
-| ota_gain (own row, min 46 dB) | **41.5 dB** | tt | ota bench |
-| mode_capacitance (own row, max 0.25 %) | 0.0014 % | tt | modecap bench |
+| cmfb_stability / buffer_stability (min 45 deg) | 88.7 / 65.1 deg at tt, 87.8 / 66.7 deg at ss_hot, **no crossing found** at the other three | all five | stability bench |
+| bias_startup (max 20 us) | 6.1 / 8.3 / 7.1 / 5.1 / 4.9 us | all five | startup bench |
+| ota_gain (own row, min 46 dB) | **41.5 / 43.3 / 40.9 / 41.2 / 38.5 dB** | all five | ota bench |
+| mode_capacitance (own row, max 0.25 %) | 0.0014 / 0.094 / 0.092 / 0.092 / 0.096 % | all five | modecap bench |
 
 Bold figures miss their limit and are listed in signoff/pending, with the
 Monte Carlo row and the stability rows at the other corners. The whole
@@ -64,10 +65,18 @@ signoff runs, and must stay under 30 minutes of wall time on 8 cores.
 | idd | 72 to 91 s | 1 | 100 s |
 | stability | 43 s | 5 | 60 s each |
 | startup | 127 s | 5 | 150 s each |
-| top | 770 s | 1 | 15 min |
+| top | 645 to 800 s | 5 | 15 min each |
 | ota, modecap | 3 to 4 s | 5 each | 10 s each |
 
-CI_SENTENCE
+The whole of `.ci/run` on a clean clone of commit 00af7ef with an empty HOME
+took 1767 s (29.4 minutes) of wall time on 8 cores, of which `signoff run`
+took 1670 s, on 23 December 2026, and ended in SIGNOFF OPEN: every failure
+is on the pending list. The five top runs start about 14 minutes into the
+run and set its end, so the margin under 30 minutes is small. In that run 8
+of the 60 Monte Carlo samples of the ac bench stopped without figures, and
+the ota, modecap and stability benches at ss_cold still take their operating
+point from ngspice's transient fallback (their figures there are listed, not
+relied on, and the ota and stability rows are pending).
 
 ## Commands
 
