@@ -80,3 +80,11 @@ Monte Carlo samples that leave the running state
     operating point after a reload needed ngspice's transient fallback,
     although the AC runs that took the readings converged without it. The
     cause is not yet found, so the row stays pending.
+
+Block benches on the fallback
+    The ota, modecap and stability benches take their operating point from
+    scratch, and at ss_cold ngspice reaches it only by its transient
+    fallback (signoff notes it in the report of 23 December). The figures of
+    those runs are not yet backed by a Newton solution. Fix still to do: the
+    same settle-and-reload sequence as the trim routine, with a second one
+    for the mode change of the modecap bench.
