@@ -9,12 +9,12 @@
 *
 * gmin and source stepping fail on this circuit at slow and cold, and at other
 * corners under mismatch. Each state is therefore reached by a transient: from
-* all nodes at zero for the first one, then from the last state with the new
-* code or the corner's supply and temperature. The deck is sourced again with
-* nodesets and .ic cards from the settled state, so the operating point of
-* every analysis that follows converges by Newton alone. Newton needs reltol
-* 1e-3 for that at slow and cold; at 1e-4 it wanders off even from the exact
-* state. The run stops without
+* a seed operating point at the trim conditions for the first one, then from
+* the last state with the new code or the corner's supply and temperature.
+* The deck is sourced again with nodesets and .ic cards from the settled
+* state, so the operating point of every analysis that follows converges by
+* Newton alone. Newton needs reltol 1e-3 for that at slow and cold, since at
+* 1e-4 it wanders off even from the exact state. The run stops without
 * figures on a nan, a dead or runaway supply current, a state that has not
 * settled, or a ratio that is no tester reading.
 
