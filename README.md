@@ -52,10 +52,11 @@ build/signoff/cbpf/report.json.
 After one seed operating point, the trim routine reaches each trim state and
 the corner by short transients and reloads the deck with nodesets from the
 settled state, so no later operating point needs ngspice's transient
-fallback. One run of each
-bench took the CPU time below (one ngspice thread, eight runs side by side,
-23 December 2026). The budget of a CI run counts every corner and sample that
-signoff runs, and must stay under 30 minutes of wall time on 8 cores.
+fallback. One run of each bench took the CPU time below (one ngspice thread,
+eight runs side by side, 23 December 2026). A CI run counts every corner and
+sample that signoff runs, and must stay under 30 minutes of wall time on 8
+cores. The budgets below add up to about 14,000 CPU seconds, or 29 minutes
+on 8 cores, against about 11,000 s measured.
 
 | Bench | One run | Runs in CI | Budget |
 |---|---|---|---|
@@ -75,8 +76,8 @@ is on the pending list. The five top runs start about 14 minutes into the
 run and set its end, so the margin under 30 minutes is small. In that run 8
 of the 60 Monte Carlo samples of the ac bench stopped without figures, and
 the ota, modecap and stability benches at ss_cold still take their operating
-point from ngspice's transient fallback (their figures there are listed, not
-relied on, and the ota and stability rows are pending).
+point from ngspice's transient fallback. Their ss_cold figures rest on that
+fallback (doc/failures.rst), and of their rows only mode_capacitance is met.
 
 ## Commands
 
