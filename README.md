@@ -72,8 +72,9 @@ on 8 cores, against about 11,000 s measured.
 The whole of `.ci/run` on a clean clone of commit 00af7ef with an empty HOME
 took 1767 s (29.4 minutes) of wall time on 8 cores, of which `signoff run`
 took 1670 s, on 23 December 2026, and ended in SIGNOFF OPEN: every failure
-is on the pending list. The five top runs start about 14 minutes into the
-run and set its end, so the margin under 30 minutes is small. In that run 8
+is on the pending list. A second run on commit cc49b92 took 1323 s and
+also ended in SIGNOFF OPEN. The five top runs start late in the run and can
+set its end, so the margin under 30 minutes is small. In that run 8
 of the 60 Monte Carlo samples of the ac bench stopped without figures, and
 the ota, modecap and stability benches at ss_cold still take their operating
 point from ngspice's transient fallback. Their ss_cold figures rest on that
