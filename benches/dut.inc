@@ -5,7 +5,6 @@
 * s_in, s_qp and s_qn (the vcm-referred trim sources) to nodes d_ip, d_in, d_qp
 * and d_qn. The supply node vdd and the control pins are the bench's.
 
-.include cells/tgate.sp
 .include cells/gfsw.sp
 .include cells/amux.sp
 .include cells/cbiquad.sp

@@ -7,7 +7,6 @@ modecap: integrator node capacitance in normal and test mode
 * and open with the dummies on (test). The difference is the error the trim
 * sees, given in percent of the node capacitance (C1 11.63 pF, C3 19.65 pF).
 
-.include cells/tgate.sp
 .include cells/gfsw.sp
 
 vdd     vdd   0     {vdd}

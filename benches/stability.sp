@@ -8,7 +8,6 @@ stability: common-mode loops of the filter nodes and the test buffer
 * response to the vcm reference. The buffer is read the same way as a
 * follower into the pad. Codes 0000, 1000 and 1111 are run.
 
-.include cells/tgate.sp
 .include cells/gfsw.sp
 .include cells/cbiquad.sp
 .include cells/cpole.sp

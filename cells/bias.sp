@@ -57,55 +57,119 @@ XSK    pg   st   vss  vss  sg13_lv_nmos w=0.5u l=1u       ; kick
 XSOFF  st   enn  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 
 * --------------------------------------------------------------------------
-* Trim chain
+* PMOS cascode line
 * --------------------------------------------------------------------------
-* Each bit multiplies the current of one mirror stage, so k is close to
-* geometric with ratios 1.0975, 1.2045, 1.4508 and 2.05.
+* A long diode about 0.15 V past M1's Vsg, so every mirror output below holds
+* its Vsd whatever the supply.
+XPCD   vpc  vpc  vdd  vdd  sg13_lv_pmos w=0.5u l=10u
+XPCN   x11  b0   vss  vss  sg13_lv_nmos w=0.5u l=4u       ; half the core current
+XPCC   vpc  vcc  x11  vss  sg13_lv_nmos w=1u l=0.5u
 
-* bit 0, PMOS from the core
-XS0B   b1   pg   vdd  vdd  sg13_lv_pmos w=6u l=2u ng=10   ; 1:1, 0.6 um fingers as the extra leg
-XS0E   e0   pg   vdd  vdd  sg13_lv_pmos w=0.56u  l=2u     ; +9.75 %, one finger
-XS0SN  b1   tp0  e0   vss  sg13_lv_nmos w=0.5u l=0.13u
-XS0SP  b1   tn0  e0   vdd  sg13_lv_pmos w=0.5u l=0.13u
+* --------------------------------------------------------------------------
+* Reference string
+* --------------------------------------------------------------------------
+* Iv falls across a string of rppd from ra. Tap c sits R8 * 1.04^(8-c) below
+* ra, so each code steps Gm by 4 %. The short rhigh piece sets the TC of the
+* string near zero against rppd's +170 ppm/K, and the tie to vcm at half of R8
+* keeps the replica's input common mode within 15 mV of vcm.
+XIVP   ivp  pg   vdd  vdd  sg13_lv_pmos w=3u l=2u          ; Iv, one M1 finger
+XIVPC  ra   vpc  ivp  vdd  sg13_lv_pmos w=3u l=0.5u
+XRRH   ra   rh   vss       rhigh w=0.5u l=2.5u
+XRRA   rh   vcm  vss       rppd  w=0.5u l=81.2u
+XRRB   vcm  r15  vss       rppd  w=0.5u l=48.98u
+XRS14  r15  r14  vss       rppd  w=0.5u l=5.73u
+XRS13  r14  r13  vss       rppd  w=0.5u l=5.96u
+XRS12  r13  r12  vss       rppd  w=0.5u l=6.20u
+XRS11  r12  r11  vss       rppd  w=0.5u l=6.44u
+XRS10  r11  r10  vss       rppd  w=0.5u l=6.70u
+XRS9   r10  r9   vss       rppd  w=0.5u l=6.97u
+XRS8   r9   r8   vss       rppd  w=0.5u l=7.25u
+XRS7   r8   r7   vss       rppd  w=0.5u l=7.54u
+XRS6   r7   r6   vss       rppd  w=0.5u l=7.84u
+XRS5   r6   r5   vss       rppd  w=0.5u l=8.15u
+XRS4   r5   r4   vss       rppd  w=0.5u l=8.48u
+XRS3   r4   r3   vss       rppd  w=0.5u l=8.82u
+XRS2   r3   r2   vss       rppd  w=0.5u l=9.17u
+XRS1   r2   r1   vss       rppd  w=0.5u l=9.54u
+XRS0   r1   r0   vss       rppd  w=0.5u l=9.92u
+XIVN   x12  b0   vss  vss  sg13_lv_nmos w=0.5u l=4u
+XIVC   r0   vcc  x12  vss  sg13_lv_nmos w=1u l=0.5u
 
-* stage 1 diode
-XD1N   x2   b1   vss  vss  sg13_lv_nmos w=2u l=8u ng=5     ; 0.4 um fingers as the extra leg
-XD1C   b1   vcc  x2   vss  sg13_lv_nmos w=2u l=0.5u
+* --------------------------------------------------------------------------
+* Tap select
+* --------------------------------------------------------------------------
+* Binary tree of transmission gates. It carries no DC current, so switch
+* resistance adds no error.
+xsel0_0a r0     m0_0   tn0 vdd vss tgate n=0.25
+xsel0_0b r1     m0_0   tp0 vdd vss tgate n=0.25
+xsel0_1a r2     m0_1   tn0 vdd vss tgate n=0.25
+xsel0_1b r3     m0_1   tp0 vdd vss tgate n=0.25
+xsel0_2a r4     m0_2   tn0 vdd vss tgate n=0.25
+xsel0_2b r5     m0_2   tp0 vdd vss tgate n=0.25
+xsel0_3a r6     m0_3   tn0 vdd vss tgate n=0.25
+xsel0_3b r7     m0_3   tp0 vdd vss tgate n=0.25
+xsel0_4a r8     m0_4   tn0 vdd vss tgate n=0.25
+xsel0_4b r9     m0_4   tp0 vdd vss tgate n=0.25
+xsel0_5a r10    m0_5   tn0 vdd vss tgate n=0.25
+xsel0_5b r11    m0_5   tp0 vdd vss tgate n=0.25
+xsel0_6a r12    m0_6   tn0 vdd vss tgate n=0.25
+xsel0_6b r13    m0_6   tp0 vdd vss tgate n=0.25
+xsel0_7a r14    m0_7   tn0 vdd vss tgate n=0.25
+xsel0_7b r15    m0_7   tp0 vdd vss tgate n=0.25
+xsel1_0a m0_0   m1_0   tn1 vdd vss tgate n=0.25
+xsel1_0b m0_1   m1_0   tp1 vdd vss tgate n=0.25
+xsel1_1a m0_2   m1_1   tn1 vdd vss tgate n=0.25
+xsel1_1b m0_3   m1_1   tp1 vdd vss tgate n=0.25
+xsel1_2a m0_4   m1_2   tn1 vdd vss tgate n=0.25
+xsel1_2b m0_5   m1_2   tp1 vdd vss tgate n=0.25
+xsel1_3a m0_6   m1_3   tn1 vdd vss tgate n=0.25
+xsel1_3b m0_7   m1_3   tp1 vdd vss tgate n=0.25
+xsel2_0a m1_0   m2_0   tn2 vdd vss tgate n=0.25
+xsel2_0b m1_1   m2_0   tp2 vdd vss tgate n=0.25
+xsel2_1a m1_2   m2_1   tn2 vdd vss tgate n=0.25
+xsel2_1b m1_3   m2_1   tp2 vdd vss tgate n=0.25
+xsel3_0a m2_0   rb     tn3 vdd vss tgate n=0.25
+xsel3_0b m2_1   rb     tp3 vdd vss tgate n=0.25
 
-* bit 1, NMOS
-XS1BN  x3   b1   vss  vss  sg13_lv_nmos w=2u l=8u ng=5     ; 1:1
-XS1BC  p2   vcc  x3   vss  sg13_lv_nmos w=2u l=0.5u
-XS1EN  x4   b1   vss  vss  sg13_lv_nmos w=0.409u l=8u     ; +20.45 %, one finger
-XS1EC  e1   vcc  x4   vss  sg13_lv_nmos w=0.41u l=0.5u
-XS1SN  p2   tp1  e1   vss  sg13_lv_nmos w=0.5u l=0.13u
-XS1SP  p2   tn1  e1   vdd  sg13_lv_pmos w=0.5u l=0.13u
+* --------------------------------------------------------------------------
+* Gm servo
+* --------------------------------------------------------------------------
+* A size-4 replica OTA sees the tap voltage and its output current is held
+* against Is = Iv, so every OTA on pb, nb and vcn gets Gm = 1 / (4 R) whatever
+* the process, supply and temperature.
+xrep   ra   rb   sa   sb   vcm pb nb vcn vdd vss ota n=4
 
-* stage 2 diode
-XP2    p2   p2   vdd  vdd  sg13_lv_pmos w=6u l=2u ng=20   ; 0.3 um fingers as the extra leg
+* Is, sunk at sa and sourced at sb
+XISP   isp  pg   vdd  vdd  sg13_lv_pmos w=3u l=2u
+XISPC  sb   vpc  isp  vdd  sg13_lv_pmos w=3u l=0.5u
+XISN   x13  b0   vss  vss  sg13_lv_nmos w=0.5u l=4u
+XISNC  sa   vcc  x13  vss  sg13_lv_nmos w=1u l=0.5u
 
-* bit 2, PMOS
-XS2B   b3   p2   vdd  vdd  sg13_lv_pmos w=6u l=2u ng=20   ; 1:1
-XS2E   e2   p2   vdd  vdd  sg13_lv_pmos w=2.705u l=2u ng=9 ; +45.08 %
-XS2SN  b3   tp2  e2   vss  sg13_lv_nmos w=0.5u l=0.13u
-XS2SP  b3   tn2  e2   vdd  sg13_lv_pmos w=0.5u l=0.13u
+* start-up clamp, off within about 0.3 V of vcm
+XKS    sa   sb   vcm  vss  sg13_lv_nmos w=1u l=0.5u
+xhold  sa   sb   cap_cmim w=44.7u l=44.7u                     ; 3 pF, the loop's dominant pole
 
-* stage 3 diode
-XD3N   x5   b3   vss  vss  sg13_lv_nmos w=2u l=4u         ; twice stage 1, it carries up to 2.3 uA
-XD3C   b3   vcc  x5   vss  sg13_lv_nmos w=4u l=0.5u
+* steering pair, its tail caps the pb current at about 3 times mid code
+XSTT   st0  pg   vdd  vdd  sg13_lv_pmos w=48u l=2u ng=16  ; 7.5 uA
+XSTA   sc   sa   st0  st0  sg13_lv_pmos w=12u l=1u ng=8
+XSTB   vss  sb   st0  st0  sg13_lv_pmos w=12u l=1u ng=8
+XSCN   x15  sc   vss  vss  sg13_lv_nmos w=8u l=4u ng=4
+XSCC   sc   vcc  x15  vss  sg13_lv_nmos w=8u l=0.5u ng=4
+XPBN   x6b  sc   vss  vss  sg13_lv_nmos w=8u l=4u ng=4     ; 1:1 into the pb replica
+XPBC   pb   vcc  x6b  vss  sg13_lv_nmos w=8u l=0.5u ng=4
 
-* bit 3, NMOS into the pb replica
-XS3BN  x6   b3   vss  vss  sg13_lv_nmos w=1.95u l=4u     ; 0.9756
-XS3BC  pb   vcc  x6   vss  sg13_lv_nmos w=3.9u l=0.5u
-XS3EN  x7   b3   vss  vss  sg13_lv_nmos w=2.07u l=4u     ; 1.0244, with the switch loss
-XS3EC  e3   vcc  x7   vss  sg13_lv_nmos w=4.14u l=0.5u
-XS3SN  pb   tp3  e3   vss  sg13_lv_nmos w=1u l=0.13u
-XS3SP  pb   tn3  e3   vdd  sg13_lv_pmos w=1u l=0.13u
+* A fixed floor of about a quarter of the mid-code pb current keeps the nb
+* and vcm lines alive while the loop starts. Without it the replica's outputs
+* float high and starve the steering pair, which is a stable dead state.
+XPFN   x16  b0   vss  vss  sg13_lv_nmos w=0.6u l=4u
+XPFC   pb   vcc  x16  vss  sg13_lv_nmos w=1.2u l=0.5u
+
 
 * --------------------------------------------------------------------------
 * pb line
 * --------------------------------------------------------------------------
 * Tail replica under an input-device replica with its gate at vcm, so its
-* Vds equals the OTA tail's (about 0.2 V). 4 units, 2.4 uA x k.
+* Vds equals the OTA tail's (about 0.2 V). 4 units.
 XPT    w0   pb   vdd  vdd  sg13_lv_pmos w=8u  l=2u ng=4   ; 4 tail units
 XPI    pb   vcm  w0   w0   sg13_lv_pmos w=12u l=2u ng=4   ; 4 input units
 
@@ -153,13 +217,12 @@ XMRGC  vcm  vcc  x8   vss  sg13_lv_nmos w=4u  l=0.5u ng=2
 * Disable
 * --------------------------------------------------------------------------
 XOFF1  pg   enp  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u
-XOFF2  p2   enp  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u
 XOFF3  pb   enp  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u
 XOFF4  b0   enn  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
-XOFF5  b1   enn  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
-XOFF6  b3   enn  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 XOFF7  nb   enn  vss  vss  sg13_lv_nmos w=1u   l=0.13u
 XOFF8  vcn  enn  vss  vss  sg13_lv_nmos w=1u   l=0.13u
 XOFF9  vcc  enn  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+XOFF10 sc   enn  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+XOFF11 vpc  enp  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u
 
 .ends bias
