@@ -63,7 +63,7 @@ alter v_csup dc = $trim_vdd
 alter v_ctest dc = 1
 alter v_cs1 dc = 0
 alter v_cs0 dc = 0
-set settle = 10e-6
+set settle = 20e-6
 
 foreach bit 3 2 1 0 -1
   * ----------------------------------------------------------------------------
@@ -142,7 +142,7 @@ foreach bit 3 2 1 0 -1
   * ----------------------------------------------------------------------------
   * Next trial code, or the corner in normal mode after the last bit
   * ----------------------------------------------------------------------------
-  set settle = 10e-6
+  set settle = 20e-6
   if $bit = 3
     set state_t2 = 1
   end
@@ -153,17 +153,22 @@ foreach bit 3 2 1 0 -1
     set state_t0 = 1
   end
   if $bit = 0
-    set settle = 15e-6
+    set settle = 25e-6
     set state_test = 0
     set state_vdd = $corner_vdd
     option temp = $corner_temp
   end
-  alter v_csup dc = $state_vdd
   alter v_ctest dc = $state_test
   alter v_ct3 dc = $state_t3
   alter v_ct2 dc = $state_t2
   alter v_ct1 dc = $state_t1
   alter v_ct0 dc = $state_t0
+
+  * A supply step at the start of the transient kicks every node held by its
+  * .ic card at once, and the step to 1.32 V stopped the time step at fast
+  * and hot. The supply is ramped over 2 us instead.
+  let supply_step = $state_vdd - $trim_vdd
+  alter @v_cramp[pwl] = [ 0 0 2e-6 $&supply_step ]
 end
 echo "code = $trim_code"
 .endc

@@ -68,30 +68,30 @@ XPCC   vpc  vcc  x11  vss  sg13_lv_nmos w=1u l=0.5u
 * --------------------------------------------------------------------------
 * Reference string
 * --------------------------------------------------------------------------
-* Iv falls across a string of rppd from ra. Tap c sits R8 * 1.04^(8-c) below
-* ra, so each code steps Gm by 4 %. The short rhigh piece sets the TC of the
+* Iv falls across a string of rppd from ra. Tap c sits R8 * 1.045^(8-c) below
+* ra, so each code steps Gm by 4.5 %. The short rhigh piece sets the TC of the
 * string near zero against rppd's +170 ppm/K, and the tie to vcm at half of R8
 * keeps the replica's input common mode within 15 mV of vcm.
 XIVP   ivp  pg   vdd  vdd  sg13_lv_pmos w=3u l=2u          ; Iv, one M1 finger
 XIVPC  ra   vpc  ivp  vdd  sg13_lv_pmos w=3u l=0.5u
-XRRH   ra   rh   vss       rhigh w=0.5u l=2.5u
-XRRA   rh   vcm  vss       rppd  w=0.5u l=81.2u
-XRRB   vcm  r15  vss       rppd  w=0.5u l=48.98u
-XRS14  r15  r14  vss       rppd  w=0.5u l=5.73u
-XRS13  r14  r13  vss       rppd  w=0.5u l=5.96u
-XRS12  r13  r12  vss       rppd  w=0.5u l=6.20u
-XRS11  r12  r11  vss       rppd  w=0.5u l=6.44u
-XRS10  r11  r10  vss       rppd  w=0.5u l=6.70u
-XRS9   r10  r9   vss       rppd  w=0.5u l=6.97u
-XRS8   r9   r8   vss       rppd  w=0.5u l=7.25u
-XRS7   r8   r7   vss       rppd  w=0.5u l=7.54u
-XRS6   r7   r6   vss       rppd  w=0.5u l=7.84u
-XRS5   r6   r5   vss       rppd  w=0.5u l=8.15u
-XRS4   r5   r4   vss       rppd  w=0.5u l=8.48u
-XRS3   r4   r3   vss       rppd  w=0.5u l=8.82u
-XRS2   r3   r2   vss       rppd  w=0.5u l=9.17u
-XRS1   r2   r1   vss       rppd  w=0.5u l=9.54u
-XRS0   r1   r0   vss       rppd  w=0.5u l=9.92u
+XRRH   ra   rh   vss       rhigh w=0.5u l=2.0u
+XRRA   rh   vcm  vss       rppd  w=0.5u l=81.72u
+XRRB   vcm  r15  vss       rppd  w=0.5u l=43.29u
+XRS14  r15  r14  vss       rppd  w=0.5u l=6.10u
+XRS13  r14  r13  vss       rppd  w=0.5u l=6.37u
+XRS12  r13  r12  vss       rppd  w=0.5u l=6.66u
+XRS11  r12  r11  vss       rppd  w=0.5u l=6.96u
+XRS10  r11  r10  vss       rppd  w=0.5u l=7.27u
+XRS9   r10  r9   vss       rppd  w=0.5u l=7.60u
+XRS8   r9   r8   vss       rppd  w=0.5u l=7.94u
+XRS7   r8   r7   vss       rppd  w=0.5u l=8.30u
+XRS6   r7   r6   vss       rppd  w=0.5u l=8.67u
+XRS5   r6   r5   vss       rppd  w=0.5u l=9.06u
+XRS4   r5   r4   vss       rppd  w=0.5u l=9.47u
+XRS3   r4   r3   vss       rppd  w=0.5u l=9.89u
+XRS2   r3   r2   vss       rppd  w=0.5u l=10.34u
+XRS1   r2   r1   vss       rppd  w=0.5u l=10.80u
+XRS0   r1   r0   vss       rppd  w=0.5u l=11.29u
 XIVN   x12  b0   vss  vss  sg13_lv_nmos w=0.5u l=4u
 XIVC   r0   vcc  x12  vss  sg13_lv_nmos w=1u l=0.5u
 

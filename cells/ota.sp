@@ -12,14 +12,24 @@
 * ------------------------------------------------------------------------------
 xtailp  sp  pb   vdd  vdd  sg13_lv_pmos w={2u*n}  l=2u   ng={max(1,floor(n))}  ; 0.3 uA/um, gm/ID 14, Vsd,sat 0.14
 xtailn  sn  pb   vdd  vdd  sg13_lv_pmos w={2u*n}  l=2u   ng={max(1,floor(n))}
-xinp    outn inp sp   sp   sg13_lv_pmos w={1.5u*n} l=1u   ng={max(1,floor(n))}  ; 0.4 uA/um, gm/ID 16, short L for low Cgs
-xinn    outp inn sn   sn   sg13_lv_pmos w={1.5u*n} l=1u   ng={max(1,floor(n))}
+xinp    dn   inp sp   sp   sg13_lv_pmos w={1.5u*n} l=1u   ng={max(1,floor(n))}  ; 0.4 uA/um, gm/ID 16, short L for low Cgs
+xinn    dp   inn sn   sn   sg13_lv_pmos w={1.5u*n} l=1u   ng={max(1,floor(n))}
+
+* Each input device is the lower half of a composite transistor. The upper
+* device shares its gate and runs at one twelfth of its current density, so
+* the lower one runs 40 to 60 mV into triode and the pair acts as one long
+* device. With the bulk on the source Gm*Rout is gm*ro of the input, and the
+* stack raises it from 41.5 to about 51 dB at tt at code 1000, with no extra
+* bias line. It raises the source node by about 10 mV, which the tail's
+* headroom at the top code must carry.
+xcpn    outn inp dn   sp   sg13_lv_pmos w={9u*n} l=0.5u ng={max(1,floor(n))}
+xcpp    outp inn dp   sn   sg13_lv_pmos w={9u*n} l=0.5u ng={max(1,floor(n))}
 xdeg    sp  sn   vss       rppd         w=1u      l={730u/n}                   ; 2/gm, so gm*Rs = 1
 
-* Cgs against the degeneration gives about 0.25 deg of lag at 1 MHz, which
-* the filter reads as Q enhancement rising with frequency. This capacitor
-* puts a zero on it (8 fF per unit, from the ota bench phase sweep).
-xlead   sp  sn   cap_cmim     w={sqrt(n*8f/1.5e-3)} l={sqrt(n*8f/1.5e-3)}
+* Cgs of the stack against the degeneration gives about 0.9 deg of lag at
+* 1 MHz, which the filter reads as Q enhancement rising with frequency. This
+* capacitor puts a zero on it (28 fF per unit, from the ota bench phase sweep).
+xlead   sp  sn   cap_cmim     w={sqrt(n*28f/1.5e-3)} l={sqrt(n*28f/1.5e-3)}
 
 * ------------------------------------------------------------------------------
 * Cascoded sinks
