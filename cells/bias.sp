@@ -74,8 +74,8 @@ XPCC   vpc  vcc  x11  vss  sg13_lv_nmos w=1u l=0.5u
 * keeps the replica's input common mode within 15 mV of vcm.
 XIVP   ivp  pg   vdd  vdd  sg13_lv_pmos w=3u l=2u          ; Iv, one M1 finger
 XIVPC  ra   vpc  ivp  vdd  sg13_lv_pmos w=3u l=0.5u
-XRRH   ra   rh   vss       rhigh w=0.5u l=2.0u
-XRRA   rh   vcm  vss       rppd  w=0.5u l=81.72u
+XRRH   ra   rh   vss       rhigh w=0.5u l=1.0u
+XRRA   rh   vcm  vss       rppd  w=0.5u l=86.95u
 XRRB   vcm  r15  vss       rppd  w=0.5u l=43.29u
 XRS14  r15  r14  vss       rppd  w=0.5u l=6.10u
 XRS13  r14  r13  vss       rppd  w=0.5u l=6.37u
