@@ -29,13 +29,13 @@ xdeg    sp  sn   vss       rppd         w=1u      l={730u/n}                   ;
 * Cgs of the stack against the degeneration gives about 0.9 deg of lag at
 * 1 MHz, which the filter reads as Q enhancement rising with frequency. This
 * capacitor puts a zero on it (28 fF per unit, from the ota bench phase sweep).
-xlead   sp  sn   cap_cmim     w={sqrt(n*28f/1.5e-3)} l={sqrt(n*28f/1.5e-3)}
+xlead   sp  sn   cap_cmim     w={sqrt(n*20f/1.5e-3)} l={sqrt(n*20f/1.5e-3)}
 
 * ------------------------------------------------------------------------------
 * Cascoded sinks
 * ------------------------------------------------------------------------------
-xcasp   outp vcn xp   vss  sg13_lv_nmos w={3u*n}  l=1u   ng={max(1,floor(n))}  ; low gm/ID for Vgs headroom
-xcasn   outn vcn xn   vss  sg13_lv_nmos w={3u*n}  l=1u   ng={max(1,floor(n))}
+xcasp   outp vcn xp   vss  sg13_lv_nmos w={6u*n}  l=2u   ng={max(1,floor(n))}  ; 2 um, the sink side set Gm*Rout at the top codes
+xcasn   outn vcn xn   vss  sg13_lv_nmos w={6u*n}  l=2u   ng={max(1,floor(n))}
 xsinkp  xp  nb   vss  vss  sg13_lv_nmos w={1.2u*n} l=4u  ng={max(1,floor(n))}  ; 0.48 uA, 80 % of the tail
 xsinkn  xn  nb   vss  vss  sg13_lv_nmos w={1.2u*n} l=4u  ng={max(1,floor(n))}
 xtrimp  xp  cm   vss  vss  sg13_lv_nmos w={0.3u*n} l=4u  ng=1                   ; 0.12 uA, CMFB share
