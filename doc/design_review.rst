@@ -23,10 +23,12 @@ R3      No vcm window at ss_cold, 1.08 V, top code  major     PMOS input pair, v
                                                                                                             with saturation margins is not built
 R4      The trim reads the -3 dB point, which       major     Gm*Rout of 46 dB or more, net damping         ota bench, own row ota_gain: 41.5 dB at tt
         moves with damping and excess phase                   within +-1.5 %, half slices                   (schematic), open
-R5      Parallel CMFB loops on one node lose        major     Judge each node with all its OTAs attached    stability bench on every filter node, read
-        margin, and offsets shift load currents                                                             as H/(1-H) from the closed loop. That is
-                                                                                                            no true loop break, and three corners
-                                                                                                            give no crossing (open, pending)
+R5      Parallel CMFB loops on one node lose        major     Judge each node with all its OTAs attached    stability bench: each node's CMFB loops
+        margin, and offsets shift load currents                                                             broken together at the OTAs' cm nets
+                                                                                                            (Blackman), codes 0000, 1000, 1111, five
+                                                                                                            corners. Open: 14 deg at tt, 0 and below
+                                                                                                            at ff, code 1111, from positive common-
+                                                                                                            mode feedback through the Gm cells
 R6      Mean minus 3 sigma of 30 samples falls      major     Random image under 0.5 % per axis             image_rejection_mc at ss_cold and ss_hot,
         to 20.5 dB with the first budget                                                                    30 samples each. The model's long Monte
                                                                                                             Carlo is not built

@@ -82,9 +82,28 @@ Monte Carlo samples that leave the running state
     cause is not yet found, so the row stays pending.
 
 Block benches on the fallback
-    The ota, modecap and stability benches take their operating point from
+    The ota and modecap benches (and the stability bench before it was
+    rewritten with loop breaks) take their operating point from
     scratch, and at ss_cold ngspice reaches it only by its transient
     fallback (signoff notes it in the report of 23 December). The figures of
     those runs are not yet backed by a Newton solution. Fix still to do: the
     same settle-and-reload sequence as the trim routine, with a second one
     for the mode change of the modecap bench.
+
+Common-mode loops read without a loop break
+    The stability bench read each node's common-mode loop as H/(1-H) from
+    the node's response to the vcm reference, which is no loop break, and
+    found no crossing at three corners. A series break in the node's wires
+    is none either: every OTA senses its outputs on the pin it drives, so
+    its CMFB loop closes inside it, and Tian's double injection there reads
+    -29 dB at bi (tt, code 1000). Fix: the bench holds the cm nets of all
+    OTAs on a node and applies Blackman's formula at the node (two AC runs
+    per node and code), checked against Tian on a copy of the OTA with its
+    sense gates on pins of their own (margins within 1.6 deg). It shows a
+    design fault that is still open: the Gm cells pass input common mode to
+    their outputs (a size-29 OTA at tt, code 1111: -49 uS against 94 uS of
+    Gm, tails at 0.17 V source-drain), so the pairs bi/bq and i1/bi close
+    positive common-mode feedback, and at code 1111 each node's CMFB barely
+    overcomes it: 14 deg at tt, no 0 dB crossing at ff_cold, -3.8 deg at
+    ff_hot, where a 0.2 pC common-mode kick at bi leaves a lasting 7.4 MHz
+    oscillation of 138 mV peak to peak.

@@ -37,13 +37,16 @@ tt / ss_cold / ss_hot / ff_cold / ff_hot.
 | hd3 (max -40 dBc, stretch -50) | -59.3 / -60.8 / -70.2 / -48.1 / -56.4 dBc | all five | hd3 bench |
 | input_noise (max 150 uVrms) | 82 / 75 / 95 / 69 / 88 uVrms | all five | noise bench |
 | supply_current (max 900 uA) | 612 uA | tt | idd bench |
-| cmfb_stability / buffer_stability (min 45 deg) | 88.7 / 65.1 deg at tt, 87.8 / 66.7 deg at ss_hot, **no crossing found** at the other three | all five | stability bench |
+| cmfb_stability (min 45 deg) | **14.3 / 27.6 / 26.6 / 0 / -3.8 deg**, worst node and code: bi/bq 1111, i1/q1 1111 at ff_hot; at ff_cold i1/q1 and bi/bq at 1111 never reach 0 dB | all five | stability bench, loop breaks |
+| buffer_stability (min 45 deg) | 65.3 / 67.6 / 67.0 / 63.7 / 62.6 deg | all five | stability bench, loop breaks |
 | bias_startup (max 20 us) | 6.1 / 8.3 / 7.1 / 5.1 / 4.9 us | all five | startup bench |
 | ota_gain (own row, min 46 dB) | **41.5 / 43.3 / 40.9 / 41.2 / 38.5 dB** | all five | ota bench |
 | mode_capacitance (own row, max 0.25 %) | 0.0014 / 0.094 / 0.092 / 0.092 / 0.096 % | all five | modecap bench |
 
 Bold figures miss their limit and are listed in signoff/pending, with the
-Monte Carlo row and the stability rows at the other corners. The whole
+Monte Carlo row. The stability rows come from the bench that breaks each
+loop (benches/stability.sp with benches/loopgain.py), run on the same
+circuit after 00af7ef. The whole
 `signoff run` of CI reports every row at every corner in
 build/signoff/cbpf/report.json.
 
@@ -64,7 +67,7 @@ on 8 cores, against about 11,000 s measured.
 | hd3 | 150 to 160 s | 5 | 180 s each |
 | noise | 65 to 90 s | 5 | 100 s each |
 | idd | 72 to 91 s | 1 | 100 s |
-| stability | 43 s | 5 | 60 s each |
+| stability | 52 to 63 s | 5 | 90 s each |
 | startup | 127 s | 5 | 150 s each |
 | top | 645 to 800 s | 5 | 15 min each |
 | ota, modecap | 3 to 4 s | 5 each | 10 s each |
@@ -76,9 +79,10 @@ is on the pending list. A second run on commit cc49b92 took 1323 s and
 also ended in SIGNOFF OPEN. The five top runs start late in the run and can
 set its end, so the margin under 30 minutes is small. In that run 8
 of the 60 Monte Carlo samples of the ac bench stopped without figures, and
-the ota, modecap and stability benches at ss_cold still take their operating
-point from ngspice's transient fallback. Their ss_cold figures rest on that
-fallback (doc/failures.rst), and of their rows only mode_capacitance is met.
+the ota, modecap and stability benches at ss_cold still took their operating
+point from ngspice's transient fallback. The ota and modecap figures at
+ss_cold still rest on that fallback (doc/failures.rst); the stability bench
+now reaches every state by transients as the trim routine does.
 
 ## Commands
 
