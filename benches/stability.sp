@@ -189,7 +189,7 @@ set code_t2   = ( 0    1    0    )
 set code_t1   = ( 0    1    0    )
 set code_t0   = ( 0    1    0    )
 set code_from = ( seed 1000 1000 )
-set code_settle = ( 15e-6 10e-6 20e-6 )
+set code_settle = ( 25e-6 20e-6 25e-6 )
 foreach c 1 2 3
   set code = "$code_t3[$c]$code_t2[$c]$code_t1[$c]$code_t0[$c]"
   if $c = 3
@@ -202,14 +202,19 @@ foreach c 1 2 3
   * Settle into the state and reload from it
   * ----------------------------------------------------------------------------
   option temp = $corner_temp
-  alter v_csup dc = $corner_vdd
   alter v_ctest dc = 0
   alter v_ct3 dc = $code_t3[$c]
   alter v_ct2 dc = $code_t2[$c]
   alter v_ct1 dc = $code_t1[$c]
   alter v_ct0 dc = $code_t0[$c]
+  if $c = 1
+    let supply_step = $corner_vdd - $trim_vdd
+    alter @v_cramp[pwl] = [ 0 0 2e-6 $&supply_step ]
+  else
+    alter v_csup dc = $corner_vdd
+  end
   save vdd#branch v_tsup#branch vcm
-  tran 50n $code_settle[$c] 0 100n uic
+  tran 20n $code_settle[$c] 0 50n
   let last = length(time) - 1
   let early = length(time) - 21
   let supply_ua = (-i(vdd)[last] - i(v_tsup)[last]) * 1e6

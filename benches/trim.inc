@@ -70,7 +70,7 @@ foreach bit 3 2 1 0 -1
   * Settle into the state and reload from it
   * ----------------------------------------------------------------------------
   save vdd#branch vcm outip outin outqp outqn
-  tran 50n $settle 0 100n
+  tran 20n $settle 0 50n
   let last = length(time) - 1
   let early = length(time) - 21
   let supply_ua = -i(vdd)[last] * 1e6
