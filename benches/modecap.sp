@@ -21,6 +21,8 @@ v_a1p   a1p   a1r   dc 0 ac 0.5
 v_a1n   a1n   a1r   dc 0 ac -0.5
 xsw1    a1p a1n g1p g1n vcm test vdd 0 gfsw n=12 gf=29
 xgf1    g1p g1n o1p o1n vcm pb nb vcn vdd 0 ota n=29
+xw1p    g1p   0     cparasitic c=80f                      ; crossing wire, as in cbiquad.sp
+xw1n    g1n   0     cparasitic c=80f
 e_o1    o1p   0     vcm 0 1
 e_o1n   o1n   0     vcm 0 1
 
@@ -30,6 +32,8 @@ v_a3p   a3p   a3r   dc 0 ac 0.5
 v_a3n   a3n   a3r   dc 0 ac -0.5
 xsw3    a3p a3n g3p g3n vcm test vdd 0 gfsw n=12 gf=49
 xgf3    g3p g3n o3p o3n vcm pb nb vcn vdd 0 ota n=49
+xw3p    g3p   0     cparasitic c=80f                      ; crossing wire, as in cbiquad.sp
+xw3n    g3n   0     cparasitic c=80f
 e_o3    o3p   0     vcm 0 1
 e_o3n   o3n   0     vcm 0 1
 

@@ -56,4 +56,14 @@ xwi2n   ion  vss  cparasitic c=60f
 xwq2p   qop  vss  cparasitic c=60f
 xwq2n   qon  vss  cparasitic c=60f
 
+* I to Q crossing wires at the Gf inputs
+xwg1qp  g1qp vss  cparasitic c=80f
+xwg1qn  g1qn vss  cparasitic c=80f
+xwg1ip  g1ip vss  cparasitic c=80f
+xwg1in  g1in vss  cparasitic c=80f
+xwg2qp  g2qp vss  cparasitic c=80f
+xwg2qn  g2qn vss  cparasitic c=80f
+xwg2ip  g2ip vss  cparasitic c=80f
+xwg2in  g2in vss  cparasitic c=80f
+
 .ends cbiquad

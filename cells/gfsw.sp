@@ -5,7 +5,8 @@
 * input (g). In test mode they open, the shunts hold the Gf input at vcm, and
 * the dummy switches put a matched load (d) on the node instead, so the node
 * capacitance is the same in both modes. The dummy MIM stands in for the Gf
-* input, the shunt junction and the crossing wire, per Gf of size gf.
+* input, the shunt junction and the crossing wire, per Gf of size gf. The
+* crossing wire itself is drawn or estimated at the level above.
 
 .subckt gfsw ap an gp gn vcm test vdd vss n=12 gf=29
 .param dummy_base=83f dummy_unit=5.64f
@@ -22,9 +23,5 @@ xdump   ap   dp   test   vdd vss tgate n={n}
 xdumn   an   dn   test   vdd vss tgate n={n}
 xcdp    dp   vss  cap_cmim w={dummy_w} l={dummy_w}                 ; sized by the modecap bench
 xcdn    dn   vss  cap_cmim w={dummy_w} l={dummy_w}
-
-* I to Q crossing wire
-xwirep  gp   vss  cparasitic c=80f
-xwiren  gn   vss  cparasitic c=80f
 
 .ends gfsw
