@@ -11,6 +11,7 @@ BENCHES := ota ac hd3 noise idd stability startup modecap top
 all: rtl
 
 include rtl/rules.mk
+include layout/rules.mk
 
 # ------------------------------------------------------------------------------
 # gm/ID tables
@@ -30,12 +31,12 @@ sim: rtl
 # ------------------------------------------------------------------------------
 # What CI runs
 # ------------------------------------------------------------------------------
-test: rtl pytest signoff pending
+test: rtl layout pytest signoff pending
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG) -j 8
 
 pending:
