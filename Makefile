@@ -38,6 +38,7 @@ pytest: rtl
 
 signoff: rtl layout
 	signoff run $(CONFIG) -j 8
+	signoff run signoff/cpole.toml -j 8
 
 pending:
 	@echo "Pending items (signoff/pending):"

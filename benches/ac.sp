@@ -5,6 +5,14 @@ ac: image rejection, centre frequency and ripple after trim
 * Q inputs lag I by 90 deg for the wanted sideband at +f and lead it for the
 * image at -f. Both outputs are differential; the worse of I and Q counts.
 
+* Leaf cells, for a configuration that does not list them. signoff/cpole.toml
+* lists only cpole, which it takes from the extraction. A configuration that
+* lists a cell drops the deck's copy of it.
+.include cells/inv.sp
+.include cells/ota.sp
+.include cells/bias.sp
+.include cells/tbuf.sp
+
 .include benches/filter.inc
 .include benches/pins.inc
 

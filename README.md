@@ -21,8 +21,8 @@ state machine (trim_fsm).
 
 ## Results (schematic, first cut)
 
-Every figure below is from the schematic netlists (no layout exists yet),
-from `signoff sim signoff/cbpf.toml BENCH --corner C --samples 0` runs of
+Every figure below is from the schematic netlists, from
+`signoff sim signoff/cbpf.toml BENCH --corner C --samples 0` runs of
 commit 00af7ef on 23 December 2026. The corners are named in the order
 tt / ss_cold / ss_hot / ff_cold / ff_hot.
 
@@ -80,19 +80,51 @@ the ota, modecap and stability benches at ss_cold still take their operating
 point from ngspice's transient fallback. Their ss_cold figures rest on that
 fallback (doc/failures.rst), and of their rows only mode_capacitance is met.
 
+## Layout of the pole section
+
+layout/cpole.py draws the real-pole section cpole with gdstk, and takes its
+MIM units and via stacks from the kit's KLayout PCells. `make layout` writes
+build/gds/cpole.gds. It is signed off by signoff/cpole.toml, which runs the
+ac bench with cpole from its extraction and every other block from its
+schematic. `make test` runs it after signoff/cbpf.toml.
+
+So far the C3 array, the supply rails, the guard rings and the labelled
+Metal4 tracks are drawn. Each half of C3 is 8 units of 28.075 um. The I and Q
+units alternate in two rows, the second row is the first turned about the
+array centre, and a dummy unit on vss ends each row. The OTA row holds one
+empty guard ring per OTA and switch cell, in the order xgf3qi, xsw3q, xgm5i,
+xgm5q, xgm6q, xgm6i, xsw3i, xgf3iq. Their widths are estimates until the OTA
+is frozen.
+
+The results of the partial layout are given below.
+
+| Check | Result |
+|---|---|
+| drc (kit KLayout deck) | no violation |
+| lvs | no match: the layout holds the 4 C3 groups only, the schematic 14 cap_cmim groups, 68 sg13_lv_nmos, 86 sg13_lv_pmos and 6 rppd groups |
+| pex | 1676 fF of wiring |
+| image_rejection_extracted | no value: the trim does not settle without the pole's OTAs |
+
+Both open items are on the pending list. On the partial layout the whole run
+of signoff/cpole.toml took 46 s of wall time on two cores, because its ac runs
+stop in the trim.
+
 ## Commands
 
     make sim     # the whole circuit at typical, one bench per process, prints the figures
-    make test    # what CI runs: build of trim_fsm, pytest, signoff run, the pending list
+    make layout  # the pole section's GDS, build/gds/cpole.gds
+    make test    # what CI runs: build of trim_fsm and layout, pytest, both signoff runs, the pending list
 
-Required tools: ngspice with d_cosim (ivlng.so), Icarus Verilog, Python 3 with
-pytest, the ihp-sg13g2 kit under $PDK_ROOT, and `signoff`, the project's
+Required tools: ngspice with d_cosim (ivlng.so), Icarus Verilog, KLayout,
+Python 3 with pytest and gdstk, the ihp-sg13g2 kit under $PDK_ROOT, and
+`signoff`, the project's
 sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off; SIGNOFF OPEN means every failure is on the pending list.
 
 ## Layout of the sources
 
 cells/ one subcircuit per block, benches/ plain ngspice decks, rtl/ trim_fsm,
-tools/gmid.py the gm/ID tables (`make gmid`, build output), signoff/ the locked
-limits and the configuration, tests/ pytest and test cases, doc/ the design
-review table and the failure notes.
+layout/ the pole section's layout script, tools/gmid.py the gm/ID tables
+(`make gmid`, build output), signoff/ the locked limits and the two
+configurations, tests/ pytest and test cases, doc/ the design review table and
+the failure notes.
