@@ -9,6 +9,7 @@ ac: image rejection, centre frequency and ripple after trim
 * lists only cpole, which it takes from the extraction. A configuration that
 * lists a cell drops the deck's copy of it.
 .include cells/inv.sp
+.include cells/tgate.sp
 .include cells/ota.sp
 .include cells/bias.sp
 .include cells/tbuf.sp
