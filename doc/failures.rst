@@ -107,3 +107,65 @@ Common-mode loops read without a loop break
     overcomes it: 14 deg at tt, no 0 dB crossing at ff_cold, -3.8 deg at
     ff_hot, where a 0.2 pC common-mode kick at bi leaves a lasting 7.4 MHz
     oscillation of 138 mV peak to peak.
+
+Drift of the constant-gm current trim
+    Trimmed at 27 C and 1.2 V, the unit OTA's Gm on the old bias moved up to
+    +7 % at -40 C on the fast corner and about 11 % per volt of supply. The
+    trim DAC moved the OTA's current density away from the core's, the core
+    and the OTA input ran at different lengths, and no PMOS mirror was
+    cascoded. Measured with the core's PMOS mirrors cascoded and rhigh mixed
+    into the core resistor, the drift still depended on process and code by
+    up to 2 %. Fix: a Gm servo. A replica OTA is held at Gm = 1/(4 R) against
+    a tapped rppd string with a short rhigh piece for its TC, and the trim
+    selects the tap. Unit Gm now stays within -0.6 % and +0.5 % at the codes
+    where each process trims (3, 8 and 13) over -40 to 85 C and 1.08 to
+    1.32 V (scratch sweep of the unit OTA on the bias, schematic).
+
+Mirror ratios with unequal fingers
+    The first servo kept the multiplying trim chain for its compare current.
+    Mirrors of equal total width but different finger widths gave ratios of
+    1.18 at tt and 1.30 at ff instead of 1. Fix: the tap string took the
+    trim over, and the mirrors that remain use the fingers of their
+    reference.
+
+Dead state of the servo
+    With no current on pb the replica's sinks are off, its outputs float to
+    the supply and starve the steering pair, so the supply-ramp and enable
+    cases of the start-up bench settled at about 20 uA. Fix: a fixed floor
+    of about a quarter of the mid-code pb current, and a clamp from sa to
+    vcm gated by sb that only conducts while the outputs sit more than a
+    threshold above vcm. Start-up then settles in 11 to 18 us.
+
+Kick at the start of transients from .ic cards
+    With uic, ngspice started the settle transients from the .ic node
+    voltages but from zero on the models' internal nodes. The supply current
+    read 50 mA at the first step and vcm dropped to 0.11 V for a moment, on
+    the old bias too. The old circuit recovered from it, the servo did not
+    always. Fix: the transients run without uic, so ngspice first solves the
+    internal nodes with the .ic nodes held, and start from a consistent
+    state.
+
+Maximum time step of the settle transients
+    With a 100 ns maximum step the transients after a large code step (1000
+    to 1111) stopped on a time step at the vcm copy of the input sources. At
+    50 ns they run, about 15 % slower.
+
+Supply step at the corner move
+    Moving from 1.2 V to the corner's supply at the start of a transient
+    kicked every node held by its .ic card, and the move to ff_hot stopped on
+    a time step. Fix: v_cramp ramps the supply over 2 us.
+
+Netting Gm2 and Gm6
+    Taking Gm2 from 10 to 9 units and Gm6 from 17 to 16 to net the node loss
+    raised the prototype's Q, so the trim, which reads its -3 dB point,
+    chose a lower code and fc fell to 0.955 MHz at tt with 2.6 dB of ripple.
+    It was taken back. The loss was cut at its cause instead: the NMOS
+    cascodes went from 1 um to 2 um, which raised Gm*Rout at ss_hot and code
+    1101 from 43.5 dB to 47.7 dB.
+
+Dummy Gf load over corners
+    With the stacked input the Gf input capacitance grew, and a dummy MIM
+    sized at tt left the mode capacitance 0.28 to 0.37 % apart at the other
+    corners, since the MIM moves 10 % with the cap corner and the gate
+    capacitance does not. Fix: the dummy is a PMOS gate of 1.4 um per Gf unit
+    plus the MIM for the shunt junction, which gives 0.004 to 0.13 %.
