@@ -156,9 +156,9 @@ echo "* loops of benches/stability.sp: kind name code file" > stability.loops
 * ------------------------------------------------------------------------------
 * Seed at the trim conditions, test mode, code 1000
 * ------------------------------------------------------------------------------
-* As in benches/trim.inc: in normal mode gmin and source stepping fail at ff
-* from scratch, in test mode they converge at every corner. The first
-* transient below takes the state into normal mode at the corner.
+* As in benches/trim.inc, the seed comes from a supply ramp at the trim
+* conditions in test mode. The first transient below takes the state into
+* normal mode at the corner.
 * The deck's own temperature is the corner's.
 tran 1n 2n 0 1n uic
 let corner_temp = v(p_temp)[0]
@@ -166,9 +166,13 @@ set corner_temp = "$&corner_temp"
 option temp = $trim_temp
 alter v_csup dc = $trim_vdd
 alter v_ctest dc = 1
-op
-let supply_ua = (-i(vdd) - i(v_tsup)) * 1e6
-let healthy = (supply_ua gt 150) * (supply_ua lt 2500) * (v(vcm) gt 0.25)
+let supply_step = 0 - $trim_vdd
+alter @v_cramp[pwl] = [ 0 $&supply_step 1e-6 0 ]
+save vdd#branch v_tsup#branch vcm
+tran 20n 30e-6 0 50n uic
+let last = length(time) - 1
+let supply_ua = (-i(vdd)[last] - i(v_tsup)[last]) * 1e6
+let healthy = (supply_ua gt 150) * (supply_ua lt 2500) * (v(vcm)[last] gt 0.25)
 if healthy ne 1
   echo "stability: no running state at the trim conditions (supply $&supply_ua uA), no figures"
   quit

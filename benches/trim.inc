@@ -44,12 +44,16 @@ alter v_ctest dc = 1
 alter v_cs1 dc = 0
 alter v_cs0 dc = 0
 
-* The first operating point only seeds the state. Where gmin and source
-* stepping fail, ngspice's transient fallback finds it, so it is checked and
-* settled again by the first transient below before any reading is taken.
-op
-let supply_ua = -i(vdd) * 1e6
-let healthy = (supply_ua gt 150) * (supply_ua lt 2500) * (v(vcm) gt 0.25)
+* The first state comes from a supply ramp, as at power-up, because gmin
+* stepping fails at ss with the servo and the transient fallback does not
+* always recover. The first transient below settles it again before any
+* reading is taken.
+let supply_step = 0 - $trim_vdd
+alter @v_cramp[pwl] = [ 0 $&supply_step 1e-6 0 ]
+save vdd#branch vcm
+tran 20n 30e-6 0 50n uic
+let supply_ua = -i(vdd)[length(time) - 1] * 1e6
+let healthy = (supply_ua gt 150) * (supply_ua lt 2500) * (v(vcm)[length(time) - 1] gt 0.25)
 if healthy ne 1
   echo "trim: no running state at the trim conditions (supply $&supply_ua uA)"
   quit

@@ -74,24 +74,24 @@ XPCC   vpc  vcc  x11  vss  sg13_lv_nmos w=1u l=0.5u
 * keeps the replica's input common mode within 15 mV of vcm.
 XIVP   ivp  pg   vdd  vdd  sg13_lv_pmos w=3u l=2u          ; Iv, one M1 finger
 XIVPC  ra   vpc  ivp  vdd  sg13_lv_pmos w=3u l=0.5u
-XRRH   ra   rh   vss       rhigh w=0.5u l=1.0u
-XRRA   rh   vcm  vss       rppd  w=0.5u l=86.95u
-XRRB   vcm  r15  vss       rppd  w=0.5u l=43.29u
-XRS14  r15  r14  vss       rppd  w=0.5u l=6.10u
-XRS13  r14  r13  vss       rppd  w=0.5u l=6.37u
-XRS12  r13  r12  vss       rppd  w=0.5u l=6.66u
-XRS11  r12  r11  vss       rppd  w=0.5u l=6.96u
-XRS10  r11  r10  vss       rppd  w=0.5u l=7.27u
-XRS9   r10  r9   vss       rppd  w=0.5u l=7.60u
-XRS8   r9   r8   vss       rppd  w=0.5u l=7.94u
-XRS7   r8   r7   vss       rppd  w=0.5u l=8.30u
-XRS6   r7   r6   vss       rppd  w=0.5u l=8.67u
-XRS5   r6   r5   vss       rppd  w=0.5u l=9.06u
-XRS4   r5   r4   vss       rppd  w=0.5u l=9.47u
-XRS3   r4   r3   vss       rppd  w=0.5u l=9.89u
-XRS2   r3   r2   vss       rppd  w=0.5u l=10.34u
-XRS1   r2   r1   vss       rppd  w=0.5u l=10.80u
-XRS0   r1   r0   vss       rppd  w=0.5u l=11.29u
+XRRH   ra   rh   vss       rhigh w=0.5u l=2.0u
+XRRA   rh   vcm  vss       rppd  w=0.5u l=173.90u
+XRRB   vcm  r15  vss       rppd  w=0.5u l=86.59u
+XRS14  r15  r14  vss       rppd  w=0.5u l=12.19u
+XRS13  r14  r13  vss       rppd  w=0.5u l=12.74u
+XRS12  r13  r12  vss       rppd  w=0.5u l=13.31u
+XRS11  r12  r11  vss       rppd  w=0.5u l=13.91u
+XRS10  r11  r10  vss       rppd  w=0.5u l=14.54u
+XRS9   r10  r9   vss       rppd  w=0.5u l=15.19u
+XRS8   r9   r8   vss       rppd  w=0.5u l=15.88u
+XRS7   r8   r7   vss       rppd  w=0.5u l=16.59u
+XRS6   r7   r6   vss       rppd  w=0.5u l=17.34u
+XRS5   r6   r5   vss       rppd  w=0.5u l=18.12u
+XRS4   r5   r4   vss       rppd  w=0.5u l=18.94u
+XRS3   r4   r3   vss       rppd  w=0.5u l=19.79u
+XRS2   r3   r2   vss       rppd  w=0.5u l=20.68u
+XRS1   r2   r1   vss       rppd  w=0.5u l=21.61u
+XRS0   r1   r0   vss       rppd  w=0.5u l=22.58u
 XIVN   x12  b0   vss  vss  sg13_lv_nmos w=0.5u l=4u
 XIVC   r0   vcc  x12  vss  sg13_lv_nmos w=1u l=0.5u
 
@@ -134,20 +134,22 @@ xsel3_0b m2_1   rb     tp3 vdd vss tgate n=0.25
 * --------------------------------------------------------------------------
 * Gm servo
 * --------------------------------------------------------------------------
-* A size-4 replica OTA sees the tap voltage and its output current is held
-* against Is = Iv, so every OTA on pb, nb and vcn gets Gm = 1 / (4 R) whatever
-* the process, supply and temperature.
-xrep   ra   rb   sa   sb   vcm pb nb vcn vdd vss ota n=4
+* A size-8 replica OTA sees the tap voltage (66 to 128 mV) and its output
+* current is held against Is = 4 Iv, so every OTA on pb, nb and vcn gets
+* Gm = 1 / (2 R) whatever the process, supply and temperature. The replica's
+* offset adds to the tap voltage, so both are made large against it.
+xrep   ra   rb   sa   sb   vcm pb nb vcn vdd vss ota n=8
 
 * Is, sunk at sa and sourced at sb
-XISP   isp  pg   vdd  vdd  sg13_lv_pmos w=3u l=2u
-XISPC  sb   vpc  isp  vdd  sg13_lv_pmos w=3u l=0.5u
-XISN   x13  b0   vss  vss  sg13_lv_nmos w=0.5u l=4u
-XISNC  sa   vcc  x13  vss  sg13_lv_nmos w=1u l=0.5u
+XISP   isp  pg   vdd  vdd  sg13_lv_pmos w=12u l=2u ng=4   ; Is = 4 Iv
+XISPC  sb   vpc  isp  vdd  sg13_lv_pmos w=12u l=0.5u ng=4
+XISN   x13  b0   vss  vss  sg13_lv_nmos w=2u l=4u ng=4
+XISNC  sa   vcc  x13  vss  sg13_lv_nmos w=4u l=0.5u ng=4
 
 * start-up clamp, off within about 0.3 V of vcm
 XKS    sa   sb   vcm  vss  sg13_lv_nmos w=1u l=0.5u
-xhold  sa   sb   cap_cmim w=44.7u l=44.7u                     ; 3 pF, the loop's dominant pole
+xhold1 sa   sb   cap_cmim w=63.2u l=63.2u                     ; 12 pF in two, the loop's dominant pole
+xhold2 sa   sb   cap_cmim w=63.2u l=63.2u
 
 * steering pair, its tail caps the pb current at about 3 times mid code
 XSTT   st0  pg   vdd  vdd  sg13_lv_pmos w=48u l=2u ng=16  ; 7.5 uA
