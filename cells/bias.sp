@@ -148,8 +148,8 @@ XISNC  sa   vcc  x13  vss  sg13_lv_nmos w=4u l=0.5u ng=4
 
 * start-up clamp, off within about 0.3 V of vcm
 XKS    sa   sb   vcm  vss  sg13_lv_nmos w=1u l=0.5u
-xhold1 sa   sb   cap_cmim w=63.2u l=63.2u                     ; 12 pF in two, the loop's dominant pole
-xhold2 sa   sb   cap_cmim w=63.2u l=63.2u
+xhold1 sa   sb   cap_cmim w=51.6u l=51.6u                     ; 8 pF in two, the loop's dominant pole
+xhold2 sa   sb   cap_cmim w=51.6u l=51.6u
 
 * steering pair, its tail caps the pb current at about 3 times mid code
 XSTT   st0  pg   vdd  vdd  sg13_lv_pmos w=48u l=2u ng=16  ; 7.5 uA
