@@ -39,7 +39,9 @@ R7      Separate synchronisers of flag and strobe   major     Strobe edge seen t
 R8      One transient holds one temperature, so a   minor     Calibration transient at vtrim and ttrim,     top bench, function_typical and function
         single top run hides the drift after trim             then normal mode with the code through load   rows at the five corners
 R9      cpole has no locked configuration of its    minor     cpole.limits.toml locked before drawing       The locked file is copied into signoff/.
-        own, so it cannot be drawn and signed off                                                           The drawn section is not built yet
+        own, so it cannot be drawn and signed off                                                           signoff/cpole.toml: drc, lvs, pex and
+                                                                                                            image_rejection_extracted at the five
+                                                                                                            corners on the drawn section
 M1      Opening the cross-coupling removes the Gf   major     gfsw puts dummy MIM loads on the integrator   modecap bench, own row mode_capacitance
         input load, so trim and normal mode see               nodes through equal switches in test mode     (max 0.25 %): 0.0014 % at tt (schematic).
         different node capacitance                                                                          Not yet checked on an extracted layout

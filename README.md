@@ -86,38 +86,77 @@ now reaches every state by transients as the trim routine does.
 
 ## Layout of the pole section
 
-layout/cpole.py draws the real-pole section cpole with gdstk, and takes its
-MIM units and via stacks from the kit's KLayout PCells. `make layout` writes
-build/gds/cpole.gds. It is signed off by signoff/cpole.toml, which runs the
-ac bench with cpole from its extraction and every other block from its
-schematic. `make test` runs it after signoff/cbpf.toml.
+layout/cpole.py draws the real-pole section cpole with gdstk. Every
+transistor, rppd and MIM, and the TopMetal via stacks, are the kit's KLayout
+PCells. `make layout` writes build/gds/cpole.gds, and `make layout-png`
+redraws doc/cpole_layout.png with tools/layout_png.py. The section is signed
+off by signoff/cpole.toml, which runs the ac bench with cpole from its
+extraction and every other block from its schematic. `make test` runs it
+after signoff/cbpf.toml.
 
-So far the C3 array, the supply rails, the guard rings and the labelled
-Metal4 tracks are drawn. Each half of C3 is 8 units of 28.075 um. The I and Q
-units alternate in two rows, the second row is the first turned about the
-array centre, and a dummy unit on vss ends each row. The OTA row holds one
-empty guard ring per OTA and switch cell, in the order xgf3qi, xsw3q, xgm5i,
-xgm5q, xgm6q, xgm6i, xsw3i, xgf3iq. Their widths are estimates until the OTA
-is frozen.
+![cpole layout](doc/cpole_layout.png)
 
-The results of the partial layout are given below.
+The OTA row holds xgf3qi, xsw3q, xgm5i, xgm5q, xgm6q, xgm6i, xsw3i and xgf3iq
+from left to right, each in a substrate ring of its own. The right half is
+the left half mirrored, so the I and Q Gm cells stand in ABBA order and the
+switch and Gf3 cells of the two directions sit at matching ends. The drawn
+cells are cpole_ota17, cpole_ota49 and cpole_gfsw. Their device sizes stand in
+one table at the top of the script, and their geometry follows from n.
+
+Inside a cell every net has one Metal3 trunk in a central spine, and the
+devices sit in guard rings either side of it. Each source, drain and gate
+reaches its trunk on a Metal2 bus of its own level, so the two halves never
+share a bus. The input devices and their stacked upper devices form a
+cross-coupled quad of four wells, with the degeneration rppd and the lead MIM
+at its centre. Every drawn row ends in a dummy gate at each side, tied to its
+ring. The port trunks rise to the Metal4 tracks above the row, and each Gf3
+input pair joins its switch cell on Metal4 just above the row. Each half of
+C3 is 8 units of 28.075 um. The I and Q units alternate in two rows, the
+second row is the first turned about the array centre, and a dummy unit on
+vss ends each row.
+
+A device is drawn as equal parts with fingers on the 5 nm grid, so its drawn
+width can differ from the schematic's by up to 0.15 % (each sink of
+cpole_ota17 has 18 fingers of 1.135 um for 20.4 um). LVS compares within 1 %
+after parallel devices are merged, so the schematic needs no change.
+
+The results of one `signoff run signoff/cpole.toml -j 2` are given below.
 
 | Check | Result |
 |---|---|
 | drc (kit KLayout deck) | no violation |
-| lvs | no match: the layout holds the 4 C3 groups only, the schematic 14 cap_cmim groups, 68 sg13_lv_nmos, 86 sg13_lv_pmos and 6 rppd groups |
-| pex | 1676 fF of wiring |
-| image_rejection_extracted | no value: the trim does not settle without the pole's OTAs |
+| lvs | match |
+| pex | 8943 fF of wiring (iop 736, ion 763, qop 764, qon 744 fF) |
+| faults | cpole_open_via caught by lvs (92 nets in the layout, 91 in the schematic) |
+| image_rejection_extracted | 34.31 dB at the worst corner (ss_hot), at least 30 |
 
-Both open items are on the pending list. On the partial layout the whole run
-of signoff/cpole.toml took 46 s of wall time on two cores, because its ac runs
-stop in the trim.
+The ac bench gives the figures below with cpole extracted. Each corner is one
+single-threaded ngspice run, which kept one core busy, and its time is the
+length of that run.
+
+| Corner | Code | irr (dB) | fc (MHz) | Ripple (dB) | CPU time (s) |
+|---|---|---|---|---|---|
+| tt | 8 | 34.74 | 0.996 | 1.12 | 384 |
+| ss_cold | 13 | 34.54 | 0.993 | 1.57 | 978 |
+| ss_hot | 13 | 34.31 | 0.997 | 1.52 | 718 |
+| ff_cold | 3 | 35.14 | 0.989 | 1.14 | 441 |
+| ff_hot | 3 | 35.17 | 0.982 | 1.43 | 370 |
+
+On the schematic the same bench gives code 8, 34.67 dB, 1.005 MHz and
+0.84 dB at tt in 128 s. The extracted wiring lowers fc by about 1 % and
+raises the ripple by about 0.3 dB at tt. signoff/cpole.toml judges image
+rejection only. Note that the extracted ripple at ss_cold and ss_hot is above
+the 1.5 dB of passband_ripple, which signoff/cbpf.toml judges on the
+schematic pole. At ss_cold the last operating point of the trim routine
+needed ngspice's transient fallback, and signoff notes it. The check after it
+found a running state.
 
 ## Commands
 
-    make sim     # the whole circuit at typical, one bench per process, prints the figures
-    make layout  # the pole section's GDS, build/gds/cpole.gds
-    make test    # what CI runs: build of trim_fsm and layout, pytest, both signoff runs, the pending list
+    make sim         # the whole circuit at typical, one bench per process, prints the figures
+    make layout      # the pole section's GDS, build/gds/cpole.gds
+    make layout-png  # doc/cpole_layout.png from that GDS
+    make test        # what CI runs: build of trim_fsm and layout, pytest, both signoff runs, the pending list
 
 Required tools: ngspice with d_cosim (ivlng.so), Icarus Verilog, KLayout,
 Python 3 with pytest and gdstk, the ihp-sg13g2 kit under $PDK_ROOT, and
@@ -129,6 +168,6 @@ off; SIGNOFF OPEN means every failure is on the pending list.
 
 cells/ one subcircuit per block, benches/ plain ngspice decks, rtl/ trim_fsm,
 layout/ the pole section's layout script, tools/gmid.py the gm/ID tables
-(`make gmid`, build output), signoff/ the locked limits and the two
-configurations, tests/ pytest and test cases, doc/ the design review table and
-the failure notes.
+(`make gmid`, build output), tools/layout_png.py the layout picture, signoff/
+the locked limits and the two configurations, tests/ pytest and test cases,
+doc/ the design review table, the failure notes and the layout picture.
