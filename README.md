@@ -142,12 +142,25 @@ length of that run.
 | ff_cold | 3 | 35.14 | 0.989 | 1.14 | 441 |
 | ff_hot | 3 | 35.17 | 0.982 | 1.43 | 370 |
 
-On the schematic the same bench gives code 8, 34.67 dB, 1.005 MHz and
-0.84 dB at tt in 128 s. The extracted wiring lowers fc by about 1 % and
-raises the ripple by about 0.3 dB at tt. signoff/cpole.toml judges image
-rejection only. Note that the extracted ripple at ss_cold and ss_hot is above
-the 1.5 dB of passband_ripple, which signoff/cbpf.toml judges on the
-schematic pole. At ss_cold the last operating point of the trim routine
+With the schematic pole (`signoff sim signoff/cbpf.toml ac --corner C
+--samples 0 -j 1`) the same bench gives the figures below. Its times are the
+CPU time of each command.
+
+| Corner | Code | irr (dB) | fc (MHz) | Ripple (dB) | CPU time (s) |
+|---|---|---|---|---|---|
+| tt | 8 | 34.67 | 1.005 | 0.84 | 128 |
+| ss_cold | 13 | 34.45 | 1.005 | 0.88 | 141 |
+| ss_hot | 13 | 34.21 | 1.009 | 0.96 | 147 |
+| ff_cold | 3 | 35.09 | 0.997 | 1.25 | 139 |
+| ff_hot | 3 | 35.13 | 0.991 | 1.27 | 131 |
+
+Every corner trims to the same code in both. The extracted wiring raises
+image rejection by 0.1 dB at most and lowers fc by 0.8 to 1.2 %. It raises
+the ripple by 0.7 dB at ss_cold and 0.6 dB at ss_hot, and lowers it by
+0.1 dB at ff_cold. signoff/cpole.toml
+judges image rejection only. Note that the extracted ripple at ss_cold and
+ss_hot is above the 1.5 dB of passband_ripple, which signoff/cbpf.toml judges
+on the schematic pole. At ss_cold the last operating point of the trim routine
 needed ngspice's transient fallback, and signoff notes it. The check after it
 found a running state.
 
