@@ -126,7 +126,7 @@ The results of one `signoff run signoff/cpole.toml -j 2` are given below.
 |---|---|
 | drc (kit KLayout deck) | no violation |
 | lvs | match |
-| pex | 8943 fF of wiring (iop 736, ion 763, qop 764, qon 744 fF) |
+| pex | 8943 fF of wiring, of which 736 fF on iop, 763 on ion, 764 on qop and 744 on qon |
 | faults | cpole_open_via caught by lvs (92 nets in the layout, 91 in the schematic) |
 | image_rejection_extracted | 34.31 dB at the worst corner (ss_hot), at least 30 |
 
@@ -134,7 +134,7 @@ The ac bench gives the figures below with cpole extracted. Each corner is one
 single-threaded ngspice run, which kept one core busy, and its time is the
 length of that run.
 
-| Corner | Code | irr (dB) | fc (MHz) | Ripple (dB) | CPU time (s) |
+| Corner | Code | irr (dB) | fc (MHz) | Ripple (dB) | Run time (s) |
 |---|---|---|---|---|---|
 | tt | 8 | 34.74 | 0.996 | 1.12 | 384 |
 | ss_cold | 13 | 34.54 | 0.993 | 1.57 | 978 |
@@ -157,12 +157,12 @@ CPU time of each command.
 Every corner trims to the same code in both. The extracted wiring raises
 image rejection by 0.1 dB at most and lowers fc by 0.8 to 1.2 %. It raises
 the ripple by 0.7 dB at ss_cold and 0.6 dB at ss_hot, and lowers it by
-0.1 dB at ff_cold. signoff/cpole.toml
-judges image rejection only. Note that the extracted ripple at ss_cold and
-ss_hot is above the 1.5 dB of passband_ripple, which signoff/cbpf.toml judges
-on the schematic pole. At ss_cold the last operating point of the trim routine
-needed ngspice's transient fallback, and signoff notes it. The check after it
-found a running state.
+0.1 dB at ff_cold. signoff/cpole.toml judges image rejection only. Note
+that the extracted ripple at ss_cold and ss_hot is above the 1.5 dB of
+passband_ripple, which signoff/cbpf.toml judges on the schematic pole. At
+ss_cold the last operating point of the trim routine needed ngspice's
+transient fallback, and signoff notes it. The check after it found a running
+state.
 
 ## Commands
 
