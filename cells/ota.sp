@@ -28,7 +28,7 @@ xdeg    sp  sn   vss       rppd         w=1u      l={730u/n}                   ;
 
 * Cgs of the stack against the degeneration gives about 0.9 deg of lag at
 * 1 MHz, which the filter reads as Q enhancement rising with frequency. This
-* capacitor puts a zero on it (28 fF per unit, from the ota bench phase sweep).
+* capacitor puts a zero on it (20 fF per unit, from the ota bench phase sweep).
 xlead   sp  sn   cap_cmim     w={sqrt(n*20f/1.5e-3)} l={sqrt(n*20f/1.5e-3)}
 
 * ------------------------------------------------------------------------------
