@@ -47,12 +47,14 @@ LEAD_F_N   = 20.0           # cap_cmim sp-sn per unit of n
 CMIM_F_UM2 = 1.5            # the schematic's MIM density
 
 # Switch cell: tgate of size n (both devices w = TGATE_W_N * n, ng = floor(n/2)),
-# control inverters, and a dummy MIM of DUMMY_F + DUMMY_F_GF * gf on each side
+# control inverters, and on each side a dummy MIM of DUMMY_F and a dummy PMOS
+# gate of w = DUMMY_W_GF * gf, ng = max(1, floor(gf/4)), on vdd
 TGATE_W_N  = 2.0
 TGATE_L    = 0.13
 INV        = {"p": (0.6, 0.2), "n": (0.3, 0.2)}
-DUMMY_F    = 83.0
-DUMMY_F_GF = 5.64
+DUMMY_F    = 83.7
+DUMMY_W_GF = 1.40
+DUMMY_L    = 1.0
 
 # Section: the OTA row from left to right, mirrored about its centre. The I and
 # Q Gm cells are in ABBA order, and the switches and Gf3 cells of the two
@@ -77,8 +79,9 @@ assert all(2 * ROW.count(kind) == C3_UNITS for kind in ("ia", "ib", "qa", "qb"))
 # ------------------------------------------------------------------------------
 # Drawing choices
 # ------------------------------------------------------------------------------
-WIDEST = 7.5                # widest finger; a wider single gate is split
-FOLD   = (30.0, 0.4)        # longest drawn part, um and um per unit of n; a longer device is folded
+WIDEST    = 7.5             # widest finger; a wider single gate is split
+FOLD      = (30.0, 0.4)     # longest drawn part, um and um per unit of n; a longer device is folded
+GATE_ROWS = 6               # rows of each dummy PMOS gate in the switch cell
 
 # Trunks of each cell's spine, left to right, with the shared nets in the middle
 OTA_NETS  = ["outn", "xn", "tn", "dn", "sp", "inp", "vdd", "pb", "vcm", "cm", "vss",
@@ -440,7 +443,14 @@ class Block:
         inside = y + side / 2 - 2.0
         landing = y + side / 2 + PLATE_RIM + 3.0
         x = self.trunk[top]
-        place(cell, "cpole_via_tm1_tm2", x, inside)
+
+        # A plate narrower than the spine takes its top via inside its own
+        # edge and runs TopMetal2 across to the trunk.
+        reach = min(max(x, -side / 2 + 2.0), side / 2 - 2.0)
+        place(cell, "cpole_via_tm1_tm2", reach, inside)
+        if reach != x:
+            rect(cell, "topmetal2", min(reach, x) - TOP_WIDTH / 2, inside - TOP_WIDTH / 2,
+                 max(reach, x) + TOP_WIDTH / 2, inside + TOP_WIDTH / 2)
         rect(cell, "topmetal2", x - TOP_WIDTH / 2, inside, x + TOP_WIDTH / 2, landing)
         place(cell, "cpole_via_m5_tm2", x, landing)
         via(cell, x, landing, 3, 5)
@@ -497,7 +507,8 @@ def ota(n):
 
 def gfsw(n, gf):
     """Cross-coupling switches: the p-side tgates left, the n-side right, the
-    dummy MIMs over the spine."""
+    dummy PMOS gates below the switches in the vdd well, the dummy MIMs over
+    the spine."""
     mirror = {"ap": "an", "gp": "gn", "dp": "dn", "vcm": "vcm"}
     gates = [("serp", "ap", "gp", "normal", n), ("shp", "gp", "vcm", "test", 1), ("dump", "ap", "dp", "test", n)]
     mirrored = [(name[:-1] + "n", mirror[a], mirror[b], on, size) for name, a, b, on, size in gates]
@@ -512,6 +523,9 @@ def gfsw(n, gf):
         gate = f"{name}_onb" if kind == "p" else on
         return split(kind, a, gate, b, rail, TGATE_W_N * size, TGATE_L, max(1, size // 2), 1)[0]
 
+    loads = [split("p", "vdd", net, "vdd", "vdd", DUMMY_W_GF * gf, DUMMY_L, max(1, gf // 4), GATE_ROWS)
+             for net in ("dp", "dn")]
+
     groups = []
     for kind in ("p", "n"):
         rail = "vdd" if kind == "p" else "vss"
@@ -519,11 +533,13 @@ def gfsw(n, gf):
         rows += [(inverter(kind, left[3], f"{left[0]}_onb"), inverter(kind, right[3], f"{right[0]}_onb"))
                  for left, right in zip(gates, mirrored)]
         rows += [(switch(kind, *left), switch(kind, *right)) for left, right in zip(gates, mirrored)]
+        if kind == "p":
+            rows += list(zip(*loads))
         groups.append((kind, (rail, rail), rows))
     block = Block("cpole_gfsw", GFSW_NETS, groups)
     for group in groups:
         block.group(*group)
-    side = snap(math.sqrt((DUMMY_F + gf * DUMMY_F_GF) / CMIM_F_UM2))
+    side = snap(math.sqrt(DUMMY_F / CMIM_F_UM2))
     height = block.y + GROUP_GAP
     for k, net in enumerate(("dp", "dn")):
         block.plate(height * (k + 1) / 3, side, net, "vss")
