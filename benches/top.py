@@ -92,6 +92,7 @@ def main():
     if figure(calibration, "calibrated_done") != 1:
         fail("trim_fsm did not finish in normal mode")
     code = int(code)
+    range_error = int(figure(calibration, "calibrated_range_error"))
 
     bits = [f"alter v_cin{bit} dc = {(code >> bit) & 1}" for bit in range(4)]
     normal = run(folder, "normal", deck("top: normal mode at the corner", bits, "top_norm.inc"))
@@ -108,6 +109,7 @@ def main():
     except measure.MeasureError as error:
         fail(str(error))
     print(f"code = {code}")
+    print(f"range_error = {range_error}")
     print(f"irr_db = {measure.worst(rejections, min):.3f}")
 
 

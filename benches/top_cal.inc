@@ -47,8 +47,11 @@ meas tran bit1 find v(c_t1) at=74.8u
 meas tran bit0 find v(c_t0) at=74.8u
 meas tran done_level find v(done) at=74.8u
 meas tran test_level find v(c_test) at=74.8u
+meas tran error_level find v(range_error) at=74.8u
 let code = 8*(bit3 gt 0.5) + 4*(bit2 gt 0.5) + 2*(bit1 gt 0.5) + (bit0 gt 0.5)
 let trim_done = (done_level gt 0.5) * (test_level lt 0.5)
 echo "calibrated_code = $&code"
+let range_flag = error_level gt 0.5
 echo "calibrated_done = $&trim_done"
+echo "calibrated_range_error = $&range_flag"
 .endc
