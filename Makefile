@@ -36,9 +36,16 @@ test: rtl layout pytest signoff pending
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
+# The two configurations run side by side, since the extracted pole runs are
+# few but long. Each log is printed whole once both have ended.
 signoff: rtl layout
-	signoff run $(CONFIG) -j 8
-	signoff run signoff/cpole.toml -j 8
+	@mkdir -p build
+	@signoff run $(CONFIG) -j 6 > build/signoff-cbpf.log 2>&1 & cbpf=$$!; \
+	signoff run signoff/cpole.toml -j 2 > build/signoff-cpole.log 2>&1; cpole=$$?; \
+	wait $$cbpf; cbpf=$$?; \
+	cat build/signoff-cbpf.log build/signoff-cpole.log; \
+	echo "signoff: cbpf exited with $$cbpf, cpole with $$cpole"; \
+	test $$cbpf -eq 0 && test $$cpole -eq 0
 
 pending:
 	@echo "Pending items (signoff/pending):"

@@ -103,8 +103,8 @@ def main():
         time, signals = measure.read_wrdata(folder / "top.txt", 2)
         rejections = []
         for signal in signals:
-            wanted = abs(measure.tone(time, signal, 1e6, 10e-6, 5))
-            image = abs(measure.tone(time, signal, 1e6, 23e-6, 5))
+            wanted = abs(measure.tone(time, signal, 1e6, 31e-6, 5))
+            image = abs(measure.tone(time, signal, 1e6, 44e-6, 5))
             rejections.append(measure.rejection_db(wanted, image))
     except measure.MeasureError as error:
         fail(str(error))

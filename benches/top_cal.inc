@@ -1,27 +1,31 @@
 * ==============================================================================
 * top_cal.inc  Calibration transient with the tester model
 * ==============================================================================
-* The tester stops the transient after each tone window, compares the tone
+* The run starts at power-up with the supply ramped over 1 us, and the times
+* below are those of top_logic.inc with t0 = 15 us. The tester stops the
+* transient after each tone window, compares the tone
 * amplitude at atest with 0.757 times the passband step gain, and sets flag
 * half a microsecond before the strobe.
 
 .control
 save atest c_test c_t3 c_t2 c_t1 c_t0 done range_error
-stop when time = 27.9u
+let supply_step = 0 - $&trim_vdd
+alter @v_cramp[pwl] = [ 0 $&supply_step 1e-6 0 ]
 stop when time = 42.9u
-stop when time = 57.9u
-stop when time = 72.9u
-tran 20n 75u 0 20n
+stop when time = 64.9u
+stop when time = 86.9u
+stop when time = 108.9u
+tran 20n 111u 0 20n uic
 
 * passband gain from the differential step
-meas tran level_low avg v(atest) from=6.5u to=8u
-meas tran level_high avg v(atest) from=12.5u to=14u
+meas tran level_low avg v(atest) from=21.5u to=23u
+meas tran level_high avg v(atest) from=27.5u to=29u
 let step_gain = level_high - level_low
 echo "tester step_gain $&step_gain"
 set step_gain = "$&step_gain"
 
 * one decision per tone window
-set window = 22u
+set window = 37u
 foreach decision 0 1 2 3
   if $decision gt 0
     resume
@@ -36,18 +40,18 @@ foreach decision 0 1 2 3
   else
     alter v_flag dc = 0
   end
-  let next_window = $window + 15e-6
+  let next_window = $window + 22e-6
   set window = "$&next_window"
 end
 resume
 
-meas tran bit3 find v(c_t3) at=74.8u
-meas tran bit2 find v(c_t2) at=74.8u
-meas tran bit1 find v(c_t1) at=74.8u
-meas tran bit0 find v(c_t0) at=74.8u
-meas tran done_level find v(done) at=74.8u
-meas tran test_level find v(c_test) at=74.8u
-meas tran error_level find v(range_error) at=74.8u
+meas tran bit3 find v(c_t3) at=110.8u
+meas tran bit2 find v(c_t2) at=110.8u
+meas tran bit1 find v(c_t1) at=110.8u
+meas tran bit0 find v(c_t0) at=110.8u
+meas tran done_level find v(done) at=110.8u
+meas tran test_level find v(c_test) at=110.8u
+meas tran error_level find v(range_error) at=110.8u
 let code = 8*(bit3 gt 0.5) + 4*(bit2 gt 0.5) + 2*(bit1 gt 0.5) + (bit0 gt 0.5)
 let trim_done = (done_level gt 0.5) * (test_level lt 0.5)
 echo "calibrated_code = $&code"

@@ -8,18 +8,22 @@
 * ------------------------------------------------------------------------------
 * Digital side, 0/1 V levels
 * ------------------------------------------------------------------------------
-* c_mode is 0 for calibration and 1 for normal mode.
+* c_mode is 0 for calibration and 1 for normal mode. Both decks start at
+* power-up with trim_fsm in reset, and every tester event follows t0, the
+* bias start-up allowance. Decisions are 22 us apart, so the servo settles
+* for 15 us after each trial code before its tone window opens.
+.param t0=15u
 v_mode  c_mode   0  dc 0
 v_clk   clk      0  pulse(0 1 0 1n 1n 49n 100n)
-v_rst   rst_n    0  pwl(0 0 0.5u 0 0.501u 1)
-v_wcal  w_cal    0  pwl(0 0 1u 0 1.001u 1 1.5u 1 1.501u 0)
+v_rst   rst_n    0  pwl(0 0 {t0+0.5u} 0 {t0+0.501u} 1)
+v_wcal  w_cal    0  pwl(0 0 {t0+1u} 0 {t0+1.001u} 1 {t0+1.5u} 1 {t0+1.501u} 0)
 b_cal   cal      0  v=(1-v(c_mode))*v(w_cal)
-v_stb   strobe   0  pwl(0 0 28.3u 0 28.301u 1 28.8u 1 28.801u 0
-+                        43.3u 0 43.301u 1 43.8u 1 43.801u 0
-+                        58.3u 0 58.301u 1 58.8u 1 58.801u 0
-+                        73.3u 0 73.301u 1 73.8u 1 73.801u 0)
+v_stb   strobe   0  pwl(0 0 {t0+28.3u} 0 {t0+28.301u} 1 {t0+28.8u} 1 {t0+28.801u} 0
++                        {t0+50.3u} 0 {t0+50.301u} 1 {t0+50.8u} 1 {t0+50.801u} 0
++                        {t0+72.3u} 0 {t0+72.301u} 1 {t0+72.8u} 1 {t0+72.801u} 0
++                        {t0+94.3u} 0 {t0+94.301u} 1 {t0+94.8u} 1 {t0+94.801u} 0)
 v_flag  flag     0  dc 0
-v_wload w_load   0  pwl(0 0 1u 0 1.001u 1 1.5u 1 1.501u 0)
+v_wload w_load   0  pwl(0 0 {t0+1u} 0 {t0+1.001u} 1 {t0+1.5u} 1 {t0+1.501u} 0)
 b_load  load     0  v=v(c_mode)*v(w_load)
 v_cin3  code3    0  dc 0
 v_cin2  code2    0  dc 0
@@ -50,11 +54,11 @@ b_t0    t0       0  v=v(vdd)*v(c_t0)
 * ------------------------------------------------------------------------------
 * Input waveforms
 * ------------------------------------------------------------------------------
-v_step  w_step   0  pwl(0 0 8u 0 8.01u 0.025 14u 0.025 14.01u 0)
-v_tcal  w_tcal   0  sin(0 0.05 0.684e6 14u 0 0)
+v_step  w_step   0  pwl(0 0 {t0+8u} 0 {t0+8.01u} 0.025 {t0+14u} 0.025 {t0+14.01u} 0)
+v_tcal  w_tcal   0  sin(0 0.05 0.684e6 {t0+14u} 0 0)
 v_toni  w_toni   0  sin(0 0.05 1e6 0 0 0)
 v_tonq  w_tonq   0  sin(0 0.05 1e6 0 0 -90)
-v_sign  w_sign   0  pwl(0 1 15u 1 15.01u -1)
+v_sign  w_sign   0  pwl(0 1 {t0+21u} 1 {t0+21.01u} -1)
 b_bip   d_ip  s_ip  v=(1-v(c_mode))*(v(w_step)+v(w_tcal)) + v(c_mode)*v(w_toni)
 b_bin   d_in  s_in  v=-(1-v(c_mode))*v(w_step) - v(c_mode)*v(w_toni)
 b_bqp   d_qp  s_qp  v=v(c_mode)*v(w_sign)*v(w_tonq)

@@ -1,18 +1,21 @@
 * ==============================================================================
 * top_norm.inc  Normal-mode transient with the code written through load
 * ==============================================================================
-* A quadrature tone at +1.0 MHz, then its image from 15 us. The outputs are
+* From power-up, a quadrature tone at +1.0 MHz, then its image from 36 us
+* (t0 + 21 us). The outputs are
 * resampled at 5 ns into top.txt for measure.py.
 
 .control
 alter v_mode dc = 1
+let supply_step = 0 - $&corner_vdd
+alter @v_cramp[pwl] = [ 0 $&supply_step 1e-6 0 ]
 save outip outin outqp outqn c_test c_t3 c_t2 c_t1 c_t0
-tran 20n 28u 0 20n
-meas tran bit3 find v(c_t3) at=27u
-meas tran bit2 find v(c_t2) at=27u
-meas tran bit1 find v(c_t1) at=27u
-meas tran bit0 find v(c_t0) at=27u
-meas tran test_level find v(c_test) at=27u
+tran 20n 50u 0 20n uic
+meas tran bit3 find v(c_t3) at=49u
+meas tran bit2 find v(c_t2) at=49u
+meas tran bit1 find v(c_t1) at=49u
+meas tran bit0 find v(c_t0) at=49u
+meas tran test_level find v(c_test) at=49u
 let code = 8*(bit3 gt 0.5) + 4*(bit2 gt 0.5) + 2*(bit1 gt 0.5) + (bit0 gt 0.5)
 let normal = test_level lt 0.5
 echo "loaded_code = $&code"

@@ -67,7 +67,7 @@ alter v_csup dc = $trim_vdd
 alter v_ctest dc = 1
 alter v_cs1 dc = 0
 alter v_cs0 dc = 0
-set settle = 20e-6
+set settle = 10e-6
 
 foreach bit 3 2 1 0 -1
   * ----------------------------------------------------------------------------
@@ -146,14 +146,17 @@ foreach bit 3 2 1 0 -1
   * ----------------------------------------------------------------------------
   * Next trial code, or the corner in normal mode after the last bit
   * ----------------------------------------------------------------------------
-  set settle = 20e-6
+  * a step of 4 codes moves the tail current by about half
   if $bit = 3
+    set settle = 20e-6
     set state_t2 = 1
   end
   if $bit = 2
+    set settle = 15e-6
     set state_t1 = 1
   end
   if $bit = 1
+    set settle = 12e-6
     set state_t0 = 1
   end
   if $bit = 0

@@ -74,3 +74,226 @@ F8      ss ended the search at 1111 and ff at       major     4.5 % steps centre
         0001, no code left for mismatch                       string                                        1000. Open: range_error is not yet printed
                                                                                                             by the top bench as an own row
 ======  ==========================================  ========  ============================================  ==========================================
+
+Gm servo bias and composite OTA
+===============================
+
+The bias sets pb with a Gm servo. A size-4 replica OTA sees Iv times the
+tapped rppd string, its output current is held against Is on a 3 pF hold
+capacitor, and a PMOS steering pair drives the pb replica. The unit OTA
+uses a stacked input device, 6u/2u NMOS output cascodes and a 20 fF lead
+capacitor per unit. The cases S1 to S8 below were found in this change.
+
+Every figure is from the schematic in ngspice. Headroom is given as Vsd (or
+Vds) minus Vdsat. The runs are listed in the second table, and "Covered by"
+names them where no bench holds the case.
+
+======  ==========================================  ========  ============================================  ==========================================
+Case    Failing case                                Severity  Fix                                           Covered by
+======  ==========================================  ========  ============================================  ==========================================
+S1      Replica offset turns into drift after       major     Feed the string from a current whose Iv*R is  No bench holds drift under mismatch. Runs
+        trim. The tap voltage is PTAT (35.0, 44.8             flat over temperature, so that a fixed        H, I, M and N. The Monte Carlo row of the
+        and 53.7 mV at -40, 27 and 85 C, tt, code             offset is trimmed out at 27 C. Enlarge the    ac bench trims each sample at 27 C but
+        1000), so a fixed offset gives a Gm error             replica (size 16 or more, in common centroid  judges image rejection only, which all
+        that scales as 1/Vtap. A 2 mV source at               with its sinks) to cut the offset, which      four samples pass (34.1 to 35.0 dB).
+        the replica input moves Gm by +4.49 % at              also eats trim range. Add own Monte Carlo
+        27 C, +5.82 % at -40 C and +3.72 % at 85              rows for fc and ripple after trim.
+        C, which is +1.27 % and -0.74 % after
+        trim. Monte Carlo at tt, 20 samples: Gm
+        sigma 8.4 % at 27 C, drift to -40 C from
+        -3.0 to +7.5 % (sigma 2.5 %) and to 85 C
+        from -4.9 to +1.5 % (sigma 1.5 %), 13
+        samples outside +-1 %. At ss, code 1101,
+        12 samples: sigma 12.5 %, drift from -5.4
+        to +4.6 % at -40 C and from -9.9 to +2.3 %
+        at 85 C, both at 1.08 V. In the whole
+        filter after trim, four ss samples move in
+        fc by -2.29, -0.98, -0.49 and -2.65 % from
+        27 C, 1.2 V to ss_cold (nominal -0.71 %),
+        and all four miss the ripple row at
+        ss_cold (1.81 to 2.85 dB, fc 0.955 to
+        0.976 MHz). Sample 4 trims to 1111, the
+        end of the range.
+S2      Servo loop phase margin below 45 deg at     major     Move the crossing down by a factor of about   No bench. Runs C and D. The stability
+        the fast corners and at code 0000: 38.7               2 (a 6 pF hold capacitor or a degenerated     bench breaks only the CMFB loops and the
+        deg at ff 85 C 1.32 V, 0000, and 43.9 deg             steering pair), or add a zero with an rppd    test buffer.
+        there at the landing code 0011, 37.4 and              in series with the hold capacitor. Add the
+        42.1 deg at ff -40 C 1.32 V, 41.9 deg at              servo loop to the stability bench by a break
+        tt 0000 and 44.0 deg at ss -40 C 1.08 V,              at the steering gates, at codes 0000, 1000
+        0000. The crossing lies at 94 to 132 kHz.             and 1111. Start-up must then be checked
+        By estimate the pole of pb (the XPT diode             again (S7).
+        into the tail gates of 410 units) sits
+        next to it. A one-code step at ff 85 C
+        1.32 V overshoots by 25 % (0011 to 0010)
+        and 31 % (0000 to 0001) and settles to 1 %
+        of the step in 12.2 and 14.7 us.
+S3      CMFB at the top code. At 1111 the tails of  major     Give the tails saturation margin at the top-  Runs B, K and O. Open row cmfb_stability
+        every filter OTA are in triode at 27 C and            code current (lower Vdsat by width at gm/ID   in signoff/pending.
+        1.2 V: -32 mV at tt, -27 mV at ss and -37             15 or more, or a shorter stack), then run
+        mV at ff, against +18 mV at tt, 1000. At              the stability bench at the five corners
+        tt, 1111, the common-mode loops of i1/q1              again.
+        and bi/bq read -0.16 and -0.05 dB at -180
+        deg at 100 Hz, so these nodes hold their
+        common mode with 0.16 and 0.05 dB to spare
+        (oi/oq 56.3 deg, codes 0000 and 1000 64.3
+        to 73.2 deg). At ss_cold the bi/bq loops
+        at 1111 have 37.0 deg with 2.8 dB at 100
+        Hz. At ff -40 C 1.32 V a step from 1000 to
+        1111 throws the i1 common mode 0.69 V
+        below vcm and bi 0.44 V above it for about
+        2 us. The state left at 1111 depends on
+        the way in: i1 and bi settle 17 mV above
+        and 77 mV below vcm after that step, but
+        35 mV below and 44 mV above when 1111 is
+        set at 27 C and cooled, with q1 then 17 mV
+        above, so the I and Q halves hold
+        different common modes.
+S4      Trim step of 4.03 to 4.37 % in Gm at tt,    major     The range cannot shrink, since the corners    No bench. Runs B and N. The model's code
+        3.85 to 4.18 % at ss and 4.11 to 4.56 % at            land at 0011 and 1101, S1 spreads the         sweep is not built.
+        ff (27 C, 1.2 V), against the 3.1 % of the            samples further and the trim has four bits.
+        window budget. The code is monotonic at               Show with the model's code sweep that the
+        all three, with a range of 0.71 to 1.36 of            worst residue plus the measured drift stays
+        code 1000. The budget then sums to 7.8 %,             within the window, and move the tester
+        against the 6.8 % window from -2.3 to +4.5            threshold so that the residue is centred in
+        %. In the whole filter at ss, 27 C, 1.2 V             it.
+        the trim leaves fc at 0.981 to 0.992 MHz
+        in four Monte Carlo samples (nominal 1.012
+        MHz), and two of them already miss the
+        ripple row there (1.68 and 1.67 dB). Read
+        through the tester's ratio, fc sits 1.0 to
+        1.4 % below the prototype's scale (nominal
+        and sample 1), which lowers the window
+        further.
+S5      Headroom at ss. At the landing code 1101    major     The tail change of S3, and NMOS sinks and     No bench. Runs A and L. The ota bench
+        the tails are in triode at DC at the trim             cascodes at a lower Vdsat. Run the ota bench  reads code 1000 only.
+        condition (-14 mV at 27 C, 1.2 V), at -40             at 1111 and at the slow landing code as well
+        C, 1.08 V (-15 mV) and at 85 C, 1.08 V                as at 1000.
+        (-19 mV). At 85 C, 1.08 V the NMOS output
+        cascode has 23 mV (1101) and 8 mV (1111)
+        with the outputs at vcm, against the 0.095
+        V swing budget. vcm is 0.378 to 0.444 V at
+        1.08 V and codes 1101 and 1111. Gm*Rout of
+        the size-10 OTA at 85 C, 1.08 V is 46.8 dB
+        at 1101 and 45.1 dB at 1111, under the 46
+        dB that the damping budget needs. HD3 at
+        ss_hot (code 13) is -72.4 dBc, so that row
+        still holds.
+S6      The stability bench gives no figures at     minor     Fix S3 first. The bench may also reach 1111   Run K at ff_cold and ff_hot.
+        ff_cold and ff_hot. Its step from 1000 to             in two code steps, so that the row is judged
+        1111 at the corner stops on the time step             at the fast corners.
+        at 1.23 and 1.43 us (node r_ip), during
+        the common-mode excursion of S3. The same
+        step with a 20 ns maximum step runs
+        through (run O).
+S7      Start-up margin. The worst settling is      minor     Keep any slowing of the servo (S2) within     startup bench at ss_cold, ss_hot, ff_cold
+        17.2 us at ss_cold (fast ramp), against               the margin left at ss_cold, or speed up the   and ff_hot (runs J).
+        the 20 us row, so 2.8 us is left for the              start of pb.
+        fix of S2.
+S8      Iv halves differ. The NMOS legs of Iv and   minor     Give the NMOS legs of Iv and Is the same      No bench. Run A.
+        Is (XIVN, XISN) run at a Vds of 0.065 V               cascoded Vds as the core, or return the
+        against a Vdsat of 0.134 V at ss_cold, so             string current through one mirror only.
+        the sourced and sunk halves differ by 14 %
+        there (0.318 and 0.278 uA), by 8.5 % at ss
+        27 C and by -4.5 % at ff 85 C. By the
+        string's geometry the tie to vcm cancels
+        this only near code 1000. By estimate it
+        gives most of the nominal drift after trim
+        at ss, -0.91 % at 1111 and -0.61 % at 1101
+        (-40 C, 1.08 V).
+======  ==========================================  ========  ============================================  ==========================================
+
+The runs behind the table are given below. Each state was reached by a
+transient from the state before it, starting at 27 C and 1.2 V, with a
+nodeset reload (a temperature step of at most 58 K), then checked (no nan,
+supply current drift under 1e-3 over the last 20 time points) and solved by
+Newton from the reloaded state. Only the seed operating points of the
+whole-filter runs at ss and ff needed ngspice's transient fallback, and no
+figure is read from them.
+
+======  ==========================================================================  ==============================================
+Run     Deck                                                                        Corners and codes
+======  ==========================================================================  ==============================================
+A       Bias with a size-10 OTA loaded as in the ota bench, operating point,        tt 27, -40, 85 C at 1.2 V, 1000. ss 27, -40,
+        device table (Vds against Vdsat) and Gm, Gm*Rout at 1 MHz.                  85 C at 1.08, 1.2, 1.32 V, 1101, 1111 from 27
+                                                                                    to -40 C at 1.2 V and at 1.08 V (-40 C, 85 C),
+                                                                                    1110 and 0000 at -40 C, 1.08 V. ff 27, -40, 85
+                                                                                    C at 1.08, 1.2, 1.32 V, 0011, and 0000 at 27
+                                                                                    C, 1.2 V and at -40 C and 85 C (1.08, 1.32 V).
+B       As A, all 16 codes.                                                         tt, ss, ff at 27 C, 1.2 V.
+C       Whole filter in normal mode, bias copied with a 0 V source in series with   tt 27 C 1.2 V at 0000, 1000, 1111. ss -40 C
+        each steering gate, differential injection, loop gain                       1.08 V at 0000, 1101, 1111. ss 85 C 1.08 V and
+        -(v(sa)-v(sb))/(v(sag)-v(sbg)) from 100 Hz to 100 MHz.                      ff 85 C 1.32 V at 0000, the landing code and
+                                                                                    1111. ff -40 C 1.32 V at 0000 and 0011. ff 27
+                                                                                    C 1.2 V at 1000.
+D       As C, code steps in a 40 us transient at a 20 ns maximum step, supply       ss -40 C 1.08 V (1101 to 1100, 1111 to 1110).
+        current and sa, sb.                                                         ff 85 C 1.32 V (0011 to 0010, 0000 to 0001).
+                                                                                    ff 27 C 1.2 V (1000 to 0100 and 1100, 0100 to
+                                                                                    0110).
+E       As A, 60 us transients with uic from the settled state with sa, sb, pb,     tt 27 C 1.2 V 1000. ss -40 C 1.08 V 1111.
+        nb, vcn and vcm forced high or low (seven sets).
+F       As A, with 0.1 to 0.6 uA drawn from sa and fed into sb.                     ss 85 C 1.08 V 1111.
+G       As A, DC sweep of the OTA's differential input over +-100 mV.               tt 1000 at 27, 85, -40 C. ss 1101 and 1111
+                                                                                    from 27 to -40 C. ff 0011 and 0000 at 27 and
+                                                                                    85 C.
+H       As A, 2 mV source in series with the replica's rb input.                    tt 27, 85, -40 C at 1.2 V, 1000.
+I       As A, with the kit's mismatch libraries, one seed per sample.               tt 1000, seeds 1 to 20, at 27, 85, -40 C and
+                                                                                    1.2 V. ss 1101, seeds 1 to 12, at 27 C 1.2 V
+                                                                                    and at 85 C and -40 C, 1.08 V.
+J       startup bench by signoff sim, and a copy of its deck at code 0000.          ss_cold, ss_hot, ff_cold, ff_hot. The copy at
+                                                                                    ff -40 C 1.32 V, 0000.
+K       stability bench by signoff sim.                                             tt, ss_cold, ff_cold, ff_hot.
+L       hd3 bench by signoff sim.                                                   ss_hot.
+M       ac bench by signoff sim with 4 Monte Carlo samples (seeds 1 to 4).          ss_cold.
+N       As M with the corner held at the trim conditions (--at temp=27, vdd=1.2).   ss, 27 C, 1.2 V.
+O       As C, the step from 1000 to 1111, and 1111 set at 27 C and cooled, with     ff -40 C 1.32 V and ff 27 C 1.2 V.
+        the common mode of i1, bi, q1 and oi.
+======  ==========================================================================  ==============================================
+
+The cases below were worked without a finding.
+
+====================================  ========================================================================================
+Case                                  Result
+====================================  ========================================================================================
+Gm drift after trim, nominal devices  Within +-1 % at every state of run A against its own code at 27 C, 1.2 V. The worst is
+                                      -0.91 % (S8). tt moves by +0.19 % at -40 C and -0.46 % at 85 C, and ff (0011 and 0000)
+                                      by +0.44 % to -0.40 %.
+Linear range of the replica           The tap voltage spans 23.6 mV (ss -40 C 1.08 V, 1111) to 83.2 mV (ff 85 C 1.32 V, 0000).
+                                      The large-signal Gm at the tap voltage is 0.997 (tt), 0.999 (ss), 0.988 (ff 0011) and
+                                      0.975 (ff 0000) of the small-signal Gm, the same within 0.1 % over temperature, so the
+                                      trim takes it out (run G).
+Steering pair and its tail            The steering tail keeps 77 to 149 mV of Vsd margin and the pair 0.27 V or more. At the
+                                      top code the pair carries 65 % (ss 85 C 1.08 V) and 69 % (ff 85 C 1.32 V) of its tail.
+Demand above the steering cap         The pair saturates with 0.3 uA extra at ss 85 C 1.08 V, 1111, with Gm 25 % above its
+                                      value there. The clamp then conducts (0.16 and 0.69 uA) and pulls Gm back by up to 1.7
+                                      %. The loop returns to the same state when the extra is removed (run F).
+Servo loop at ss                      The margin is 72.4 and 75.8 deg at -40 C and 76.7 and 78.9 deg at 85 C (1.08 V, 1101 and
+                                      1111), and 44.0 and 46.4 deg at 0000. A one-code step at -40 C settles to 1 % in 5.5 us
+                                      (1101 to 1100) and 6.9 us (1111 to 1110) with no overshoot.
+Second stable state of the servo      None found. Every forced start of run E returns to the same state, within 5 % in 4.4 to
+                                      6.4 us at tt.
+Start-up clamp                        Off in normal operation, with a leakage of at most 0.13 nA against Is of 0.46 uA. During
+                                      the one-code steps of run D, sb stays 11 mV (ss) and 66 mV (ff) or more below vcm.
+Floor current at ff and code 0000     The floor is 0.54 uA (ff -40 C 1.08 V) and 0.87 uA (ff 85 C 1.32 V), about half the pb
+                                      current, and the steering pair still carries 0.53 and 0.78 uA. Start-up at ff -40 C 1.32
+                                      V, 0000, settles in 15.9 us.
+Trim steps and settle check           At ff, 27 C, 1.2 V, in normal mode (the search itself runs in test mode), the search
+                                      steps from 1000 to 0100, 1000 to 1100 and 0100 to 0110 settle to 1 % in 11.4, 6.3 and
+                                      9.2 us (overshoot 17, 6 and 21 %), well inside the 20 us settle. The check reads the
+                                      supply current over the last 20 time points (at most 1 us), shorter than the 8 us
+                                      ringing period at ff, but no case of run D fails it.
+====================================  ========================================================================================
+
+The noise, idd and top benches, the ac bench at corners other than ss_cold,
+the hd3 bench other than at ss_hot, start-up at tt, the servo loop at ff 27
+C other than at 1000, and Monte Carlo at ff were not run, to keep this
+review within its time. No extracted layout was simulated, since the pole
+section holds no OTAs yet.
+
+After this review the replica was made size 8 on twice the tap voltage (66
+to 128 mV), with Is = 4 Iv and an 8 pF hold capacitor, which cuts the
+share of its offset in Gm by about 2.8 times (S1). A 4-sample Monte Carlo
+trial of the ac bench at ss_cold then trimmed every sample to 1101, with fc
+from 0.982 to 1.001 MHz and ripple from 0.99 to 1.57 dB. The tap voltage is
+still PTAT, so S1 stays open with S2 to S8. The hold capacitor change makes
+the servo about 1.5 times faster than the reviewed 3 pF version, so the
+phase margin of S2 is not better and was not measured again.

@@ -169,3 +169,18 @@ Dummy Gf load over corners
     corners, since the MIM moves 10 % with the cap corner and the gate
     capacitance does not. Fix: the dummy is a PMOS gate of 1.4 um per Gf unit
     plus the MIM for the shunt junction, which gives 0.004 to 0.13 %.
+
+Tester timing of the top bench
+    With the servo the top bench at tt trimmed to 1111 and gave 29.3 dB. Its
+    transient started from an operating point that needed ngspice's
+    transient fallback, and the tester's windows came 7 us after each code
+    step, so the passband step and every tone were read while the servo was
+    still settling. Fix: both decks start at power-up with trim_fsm in reset
+    and every tester event 15 us later, and the decisions are 22 us apart
+    instead of 15 us, which gives the servo 15 us after each trial code.
+
+Seed operating point with the servo
+    At ss the seed operating point of the trim routine failed in gmin and
+    source stepping, and in one of four Monte Carlo samples and at the
+    nominal point the transient fallback failed too. Fix: the seed state
+    comes from a supply ramp at power-up, as in the start-up bench.

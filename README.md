@@ -2,8 +2,8 @@
 
 cbpf is the channel filter of a Bluetooth low-IF receiver on IHP SG13G2: a
 third-order OTA-C complex bandpass filter centred at +1.0 MHz, built from one
-complex biquad and one complex real pole, with a constant-gm bias and 4-bit
-trim, cross-coupling switches, a test mux and buffer, and a SystemVerilog trim
+complex biquad and one complex real pole, with a constant-gm bias, a Gm
+servo whose 4-bit trim sets every OTA's bias current, cross-coupling switches, a test mux and buffer, and a SystemVerilog trim
 state machine (trim_fsm).
 
 ## Block diagram
@@ -14,41 +14,61 @@ state machine (trim_fsm).
              |        |  (gfsw)    v                   |(gfsw) v
  inqp/inqn --+--> [cbiquad Q path] ------------> [cpole Q path] ----------> outqp/outqn
 
- [bias: constant-gm, start-up, 4-bit DAC, vcm replica] --> pb nb vcn vcm (every OTA)
+ [bias: constant-gm core, start-up, Gm servo on a tapped rppd string, vcm replica] --> pb nb vcn vcm
  [trim_fsm] --> test, trim[3:0] --> bias DAC, gfsw (cross-coupling), amux, tbuf
  [amux] --> [tbuf] --> atest (test mode only, Hi-Z in normal mode)
 ```
 
-## Results (schematic, first cut)
+## Results (schematic, servo bias)
 
 Every figure below is from the schematic netlists, from
-`signoff sim signoff/cbpf.toml BENCH --corner C --samples 0` runs of
-commit 00af7ef on 23 December 2026. The corners are named in the order
+`signoff sim signoff/cbpf.toml BENCH --corner C --samples 0` runs of the
+circuit with the Gm-servo bias and the stacked OTA on 23 December 2026 (the
+ac figures at commit 8 pF hold capacitor and later, which share the cells of
+the final commit). The corners are named in the order
 tt / ss_cold / ss_hot / ff_cold / ff_hot.
 
-| Row | Figure | Corner | Run |
-|---|---|---|---|
-| function_typical (top.irr_db, min 30 dB) | 33.8 dB, code 1001 | tt | top bench |
-| function (top.irr_db, min 30 dB) | 33.8 / 33.8 / 33.9 / 33.8 / 34.6 dB, codes 1001 / 1111 / 1111 / 0001 / 0001 | all five | top bench |
-| image_rejection (min 30 dB) | 34.1 / 34.1 / 34.3 / 33.3 / 34.4 dB | all five | ac bench |
-| centre_frequency (0.95 to 1.05 MHz) | 1.022 / 1.018 / 0.984 / **1.092** / 1.002 MHz | all five | ac bench |
-| passband_ripple (max 1.5 dB) | 1.29 / 1.23 / **1.99** / **1.82** / 1.20 dB | all five | ac bench |
-| trim code | 1000 / 1110 / 1110 / 0001 / 0001 | all five | ac bench |
-| hd3 (max -40 dBc, stretch -50) | -59.3 / -60.8 / -70.2 / -48.1 / -56.4 dBc | all five | hd3 bench |
-| input_noise (max 150 uVrms) | 82 / 75 / 95 / 69 / 88 uVrms | all five | noise bench |
-| supply_current (max 900 uA) | 612 uA | tt | idd bench |
-| cmfb_stability (min 45 deg) | **14.3 / 27.6 / 26.6 / 0 / -3.8 deg**, worst node and code: bi/bq 1111, i1/q1 1111 at ff_hot; at ff_cold i1/q1 and bi/bq at 1111 never reach 0 dB | all five | stability bench, loop breaks |
-| buffer_stability (min 45 deg) | 65.3 / 67.6 / 67.0 / 63.7 / 62.6 deg | all five | stability bench, loop breaks |
-| bias_startup (max 20 us) | 6.1 / 8.3 / 7.1 / 5.1 / 4.9 us | all five | startup bench |
-| ota_gain (own row, min 46 dB) | **41.5 / 43.3 / 40.9 / 41.2 / 38.5 dB** | all five | ota bench |
-| mode_capacitance (own row, max 0.25 %) | 0.0014 / 0.094 / 0.092 / 0.092 / 0.096 % | all five | modecap bench |
+| Row | Figure | Run |
+|---|---|---|
+| function_typical (min 30 dB) | see the CI run below | top bench |
+| function (min 30 dB) | 33.6 dB at ss_hot (code 1110), 35.7 at ff_cold and 35.6 at ff_hot (code 0001); tt and ss_cold in the CI run | top bench |
+| image_rejection (min 30 dB) | 34.4 / 34.4 / 34.1 / 34.9 / 35.0 dB | ac bench |
+| centre_frequency (0.95 to 1.05 MHz) | 1.023 / 1.010 / 1.014 / 1.008 / 0.999 MHz | ac bench |
+| passband_ripple (max 1.5 dB) | 0.98 / 0.88 / 1.00 / 1.32 / 1.24 dB | ac bench |
+| trim code | 1000 / 1101 / 1101 / 0010 / 0010 | ac bench |
+| hd3 (max -40 dBc, stretch -50) | -60.8 / -66.9 / -72.4 / -49.6 / -57.3 dBc | hd3 bench |
+| input_noise (max 150 uVrms) | 81 / 73 / 92 / 69 / 86 uVrms | noise bench |
+| supply_current (max 900 uA) | 735 uA | idd bench |
+| cmfb_stability (min 45 deg) | **0 / no value / 27.9 / no value / 41.8 deg**, worst at code 1111 | stability bench, loop breaks |
+| buffer_stability (min 45 deg) | 65.3 / no value / 67.0 / no value / 62.5 deg | stability bench, loop breaks |
+| bias_startup (max 20 us) | 13.5 / 18.9 / 15.1 / 14.3 / 11.7 us | startup bench |
+| ota_gain (own row, min 46 dB) | 51.8 / 53.0 / 49.6 / 53.4 / 49.4 dB | ota bench |
+| mode_capacitance (own row, max 0.25 %) | 0.013 / 0.015 / 0.018 / 0.007 / 0.007 % | modecap bench |
 
-Bold figures miss their limit and are listed in signoff/pending, with the
-Monte Carlo row. The stability rows come from the bench that breaks each
-loop (benches/stability.sp with benches/loopgain.py), run on the same
-circuit after 00af7ef. The whole
-`signoff run` of CI reports every row at every corner in
-build/signoff/cbpf/report.json.
+Bold figures miss their limit and are listed in signoff/pending. At ss_cold
+and ff_cold the stability bench stops before its loops, because the
+operating point at code 1000 in normal mode falls to a dead state there.
+The hd3 figure at ss_hot comes from the same circuit with a 3 pF hold
+capacitor in the servo, which sets only its settling. Monte Carlo
+(image_rejection_mc) is run by CI only. A trial of 4 samples at ss_cold
+converged in every sample, all at code 1101, with 33.97 to 34.30 dB.
+
+The unit OTA's Gm on the real bias, trimmed at 27 C and 1.2 V, moves by the
+percentages below over temperature and supply (tools/gm_drift.py, schematic,
+size-10 OTA at 1 MHz). The codes where each process trims (0010, 1000 and
+1101) lie between the rows shown.
+
+| Process, code | -40 C, 1.08 / 1.2 / 1.32 V | 27 C, 1.08 / 1.32 V | 85 C, 1.08 / 1.2 / 1.32 V |
+|---|---|---|---|
+| tt 0000 | +0.50 / +0.57 / +0.64 | -0.01 / +0.02 | -0.64 / -0.65 / -0.64 |
+| tt 1000 | +0.41 / +0.32 / +0.25 | +0.10 / -0.08 | -0.47 / -0.58 / -0.67 |
+| tt 1111 | -0.25 / -0.13 / -0.04 | -0.09 / +0.07 | -0.65 / -0.52 / -0.47 |
+| ss 0000 | +0.61 / +0.68 / +0.75 | +0.00 / +0.01 | -0.74 / -0.78 / -0.80 |
+| ss 1000 | +0.29 / +0.20 / +0.13 | +0.11 / -0.09 | -0.39 / -0.51 / -0.61 |
+| ss 1111 | -0.79 / -0.64 / -0.53 | -0.11 / +0.09 | -0.31 / -0.08 / +0.00 |
+| ff 0000 | +0.39 / +0.46 / +0.56 | -0.03 / +0.06 | -0.41 / -0.35 / -0.22 |
+| ff 1000 | +0.53 / +0.43 / +0.37 | +0.10 / -0.07 | -0.53 / -0.63 / -0.71 |
+| ff 1111 | +0.36 / +0.47 / +0.52 | -0.08 / +0.03 | -1.23 / -1.17 / -1.18 |
 
 ## Simulation time
 
