@@ -72,37 +72,30 @@ size-10 OTA at 1 MHz). The codes where each process trims (0010, 1000 and
 
 ## Simulation time
 
-After one seed operating point, the trim routine reaches each trim state and
-the corner by short transients and reloads the deck with nodesets from the
-settled state, so no later operating point needs ngspice's transient
-fallback. One run of each bench took the CPU time below (one ngspice thread,
-eight runs side by side, 23 December 2026). A CI run counts every corner and
-sample that signoff runs, and must stay under 30 minutes of wall time on 8
-cores. The budgets below add up to about 14,000 CPU seconds, or 29 minutes
-on 8 cores, against about 11,000 s measured.
+The trim routine starts at power-up with a supply ramp, reaches each trial
+code and the corner by short transients that start from solved states, and
+reloads the deck with nodesets from the settled state, so no later operating
+point needs ngspice's transient fallback. One run of each bench took the CPU
+time below (one ngspice thread, three to eight runs side by side, 23
+December 2026). The two configurations run side by side in `make test`
+(signoff/cbpf.toml on 6 cores, signoff/cpole.toml on 2).
 
 | Bench | One run | Runs in CI | Budget |
 |---|---|---|---|
-| ac | 70 to 95 s | 5 corners, 60 Monte Carlo samples, 5 under the planted fault | 100 s each |
-| hd3 | 150 to 160 s | 5 | 180 s each |
-| noise | 65 to 90 s | 5 | 100 s each |
-| idd | 72 to 91 s | 1 | 100 s |
-| stability | 52 to 63 s | 5 | 90 s each |
-| startup | 127 s | 5 | 150 s each |
-| top | 645 to 800 s | 5 | 15 min each |
-| ota, modecap | 3 to 4 s | 5 each | 10 s each |
+| ac | 86 to 90 s | 5 corners, 60 Monte Carlo samples, 5 under the planted fault | 110 s each |
+| hd3 | 150 to 180 s | 5 | 200 s each |
+| noise | 65 to 90 s | 5 | 110 s each |
+| idd | 90 s | 1 | 110 s |
+| stability | 103 to 127 s, 290 s at ff_hot | 5 | 300 s each |
+| startup | 130 s | 5 | 150 s each |
+| top | 1170 to 1180 s | 5 | 1300 s each |
+| ota, modecap | 3 to 5 s | 5 each | 10 s each |
+| cpole ac, extracted | 370 to 980 s | 5 | 1000 s each |
 
-The whole of `.ci/run` on a clean clone of commit 00af7ef with an empty HOME
-took 1767 s (29.4 minutes) of wall time on 8 cores, of which `signoff run`
-took 1670 s, on 23 December 2026, and ended in SIGNOFF OPEN: every failure
-is on the pending list. A second run on commit cc49b92 took 1323 s and
-also ended in SIGNOFF OPEN. The five top runs start late in the run and can
-set its end, so the margin under 30 minutes is small. In that run 8
-of the 60 Monte Carlo samples of the ac bench stopped without figures, and
-the ota, modecap and stability benches at ss_cold still took their operating
-point from ngspice's transient fallback. The ota and modecap figures at
-ss_cold still rest on that fallback (doc/failures.rst); the stability bench
-now reaches every state by transients as the trim routine does.
+The budgets add up to about 21,000 CPU seconds, or 44 minutes on 8 cores,
+which is over the 30 minutes that CI must keep to. The extracted pole runs
+and the longer top transients added most of it, and the budget is open in
+the design review (F6).
 
 ## Layout of the pole section
 
