@@ -71,8 +71,10 @@ F6      CI over 30 minutes, Monte Carlo several     major     Budget per bench a
 F7      The review table held R1 to R9 as one       minor     One line per finding                          This table
         placeholder line
 F8      ss ended the search at 1111 and ff at       major     4.5 % steps centred on tt, trim by the tap    ac bench: ss at 1101, ff at 0010, tt at
-        0001, no code left for mismatch                       string                                        1000. Open: range_error is not yet printed
-                                                                                                            by the top bench as an own row
+        0001, no code left for mismatch                       string; top bench prints range_error, own     1000. top bench: ss_cold at 1110, tt at
+                                                              row trim_range                                1000, ff_hot at 0011. Open: the top
+                                                                                                            bench's tester leaves ss one code from
+                                                                                                            the end
 ======  ==========================================  ========  ============================================  ==========================================
 
 Gm servo bias and composite OTA

@@ -97,6 +97,14 @@ which is over the 30 minutes that CI must keep to. The extracted pole runs
 and the longer top transients added most of it, and the budget is open in
 the design review (F6).
 
+The whole of `.ci/run` on a clean clone of commit 10a90d9 with an empty HOME
+took 3321 s of `make test` on 8 cores (23 December 2026), with another
+worker's two ngspice runs on the same machine for part of it. It ended in
+SIGNOFF OPEN for signoff/cbpf.toml, with every failure on the pending list,
+and SIGNOFF PASS for signoff/cpole.toml. 59 of the 60 Monte Carlo samples
+gave figures. The modecap bench took one operating point from ngspice's
+transient fallback (noted by signoff).
+
 ## Layout of the pole section
 
 layout/cpole.py draws the real-pole section cpole with gdstk. Every
