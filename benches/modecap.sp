@@ -9,7 +9,9 @@ modecap: integrator node capacitance in normal and test mode
 
 .include cells/gfsw.sp
 
-vdd     vdd   0     {vdd}
+v_sup   vsup  0     dc {vdd}
+v_ramp  vdd   vsup  dc 0 pwl(0 0 1 0)
+.csparam corner_vdd = {vdd}
 xbias   vdd 0 0 0 vdd pb nb vcn vcm vdd 0 bias
 v_mode  c_mode 0    dc 0
 b_mode  test  0     v=v(vdd)*v(c_mode)
@@ -37,6 +39,35 @@ e_o3    o3p   0     vcm 0 1
 e_o3n   o3n   0     vcm 0 1
 
 .control
+* The state comes from a supply ramp and is reloaded as nodesets, because the
+* servo bias has no operating point from scratch at ss_cold. Every op is
+* checked before its AC run.
+let supply_step = 0 - $&corner_vdd
+alter @v_ramp[pwl] = [ 0 $&supply_step 1e-6 0 ]
+save v_sup#branch vcm
+tran 20n 30e-6 0 50n uic
+let supply_ua = -i(v_sup)[length(time) - 1] * 1e6
+let healthy = (supply_ua gt 30) * (supply_ua lt 500) * (v(vcm)[length(time) - 1] gt 0.25)
+if healthy ne 1
+  echo "modecap: no running state after the supply ramp (supply $&supply_ua uA), no figures"
+  quit
+end
+wrnodev state.ic
+shell python3 \$ROOT/benches/nodeset.py run.sp state.ic state.sp
+source state.sp
+option reltol=1e-3
+
+foreach mode 0 1
+  alter v_mode dc = $mode
+  op
+  let supply_ua = -i(v_sup) * 1e6
+  let healthy = (supply_ua gt 30) * (supply_ua lt 500) * (v(vcm) gt 0.25)
+  if healthy ne 1
+    echo "modecap: no operating point in mode $mode (supply $&supply_ua uA), no figures"
+    quit
+  end
+end
+alter v_mode dc = 0
 ac lin 1 1e6 1e6
 let c1_normal = -imag(i(v_a1p)) / (2 * pi * 1e6) * 1e15
 let c3_normal = -imag(i(v_a3p)) / (2 * pi * 1e6) * 1e15
