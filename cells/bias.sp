@@ -32,9 +32,10 @@ XIT3BP tp3  tn3  vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 * --------------------------------------------------------------------------
 * Constant-gm core
 * --------------------------------------------------------------------------
-* M1 runs at 0.2 uA/um, the density of the OTA input device at mid code, so
-* gm1*R sets the OTA's gm*R. Bulks sit on the sources to avoid body effect.
-XM1    pg   pg   vdd  vdd  sg13_lv_pmos w=6u  l=2u ng=2   ; 2 input units, 1.2 uA
+* The core only supplies the reference currents (Iv, Is, the floor, the
+* steering tail and the fixed vcm currents), which the servo ratios cancel.
+* Bulks sit on the sources to avoid body effect.
+XM1    pg   pg   vdd  vdd  sg13_lv_pmos w=6u  l=2u ng=2   ; about 0.94 uA at tt
 XM2    b0   pg   s2   s2   sg13_lv_pmos w=48u l=2u ng=16  ; K = 8, ln K keeps mirror error small
 XRC    vdd  s2   vss       rppd w=0.5u l=202u          ; sets gm1 = about 2/R
 XMN0   x0   b0   vss  vss  sg13_lv_nmos w=1u l=4u         ; long for matching, Vgs high enough to hold the cascode in saturation

@@ -83,12 +83,12 @@ Monte Carlo samples that leave the running state
 
 Block benches on the fallback
     The ota and modecap benches (and the stability bench before it was
-    rewritten with loop breaks) take their operating point from
-    scratch, and at ss_cold ngspice reaches it only by its transient
-    fallback (signoff notes it in the report of 23 December). The figures of
-    those runs are not yet backed by a Newton solution. Fix still to do: the
-    same settle-and-reload sequence as the trim routine, with a second one
-    for the mode change of the modecap bench.
+    rewritten with loop breaks) took their operating point from scratch,
+    and at ss_cold ngspice reached it only by its transient fallback
+    (signoff noted it for modecap in the CI run of 10a90d9). Fix for
+    modecap: its state comes from a supply ramp and a nodeset reload, and
+    the operating point of each mode is checked before its AC run. The ota
+    bench had no such note in that run and is unchanged.
 
 Common-mode loops read without a loop break
     The stability bench read each node's common-mode loop as H/(1-H) from

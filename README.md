@@ -39,15 +39,16 @@ tt / ss_cold / ss_hot / ff_cold / ff_hot.
 | hd3 (max -40 dBc, stretch -50) | -60.8 / -66.9 / -72.4 / -49.6 / -57.3 dBc | hd3 bench |
 | input_noise (max 150 uVrms) | 81 / 73 / 92 / 69 / 86 uVrms | noise bench |
 | supply_current (max 900 uA) | 735 uA | idd bench |
-| cmfb_stability (min 45 deg) | **0 / no value / 27.9 / no value / 41.8 deg**, worst at code 1111 | stability bench, loop breaks |
-| buffer_stability (min 45 deg) | 65.3 / no value / 67.0 / no value / 62.5 deg | stability bench, loop breaks |
+| cmfb_stability (min 45 deg) | **0 / no value / 27.9 / 47.1 / 41.8 deg**, worst at code 1111 (CI run) | stability bench, loop breaks |
+| buffer_stability (min 45 deg) | 65.3 / **no value** / 67.0 / 63.7 / 62.5 deg (CI run) | stability bench, loop breaks |
 | bias_startup (max 20 us) | 13.5 / 18.9 / 15.1 / 14.3 / 11.7 us | startup bench |
 | ota_gain (own row, min 46 dB) | 51.8 / 53.0 / 49.6 / 53.4 / 49.4 dB | ota bench |
 | mode_capacitance (own row, max 0.25 %) | 0.013 / 0.015 / 0.018 / 0.007 / 0.007 % | modecap bench |
 
 Bold figures miss their limit and are listed in signoff/pending. At ss_cold
-and ff_cold the stability bench stops before its loops, because the
-operating point at code 1000 in normal mode falls to a dead state there.
+the stability bench stops before its loops: in the CI run its step to code
+1111 stopped on a time step, and in an earlier run the operating point at
+code 1000 fell to a dead state.
 The hd3 figure at ss_hot comes from the same circuit with a 3 pF hold
 capacitor in the servo, which sets only its settling. Monte Carlo
 (image_rejection_mc) is run by CI only. A trial of 4 samples at ss_cold
@@ -103,7 +104,8 @@ worker's two ngspice runs on the same machine for part of it. It ended in
 SIGNOFF OPEN for signoff/cbpf.toml, with every failure on the pending list,
 and SIGNOFF PASS for signoff/cpole.toml. 59 of the 60 Monte Carlo samples
 gave figures. The modecap bench took one operating point from ngspice's
-transient fallback (noted by signoff).
+transient fallback (noted by signoff); it now reaches its state by a supply
+ramp and a nodeset reload, and checks every operating point.
 
 ## Layout of the pole section
 
