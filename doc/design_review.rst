@@ -55,14 +55,14 @@ F2      Trimmed fc drifted up to +9 % on the fast   major     Gm servo: replica 
                                                                                                             1.023 MHz
 F3      Operating points fell through to ngspice's  major     Seed state from a supply ramp, settle         ac, hd3, noise and idd at the five corners
         transient fallback, and a Monte Carlo                 transients from solved states (no uic),       without the fallback; 4 of 4 trial samples
-        sample decided on one                                 reload with nodesets, stop on a dead or       at ss_cold converged. Open: ota and
-                                                              unsettled state                               modecap still take their ss_cold op from
+        sample decided on one                                 reload with nodesets, stop on a dead or       at ss_cold converged; CI: 59 of 60. Open:
+                                                              unsettled state                               the ota bench still takes its op from
                                                                                                             scratch
 F4      The stability bench read H/(1-H), which is  major     Blackman loop breaks at the OTAs' cm nets,    stability bench at five corners. Open: at
         no loop break, and found no crossing at               checked against Tian; buffer read the same    1111 the common-mode loops of i1 and bi
-        three corners                                         way                                           stay below 0 dB at tt, and at ss_cold and
-                                                                                                            ff_cold the op at code 1000 falls to a
-                                                                                                            dead state
+        three corners                                         way                                           stay below 0 dB at tt, and at ss_cold the
+                                                                                                            bench stops before its loops (CI of
+                                                                                                            10a90d9)
 F5      The ota and modecap benches fed no row, so  minor     Own rows ota_gain (min 46 dB) and             ota and modecap at the five corners in
         CI never ran them                                     mode_capacitance (max 0.25 %)                 every CI run, both met
 F6      CI over 30 minutes, Monte Carlo several     major     Budget per bench and configuration in the     README, Simulation time. Open: the
