@@ -9,7 +9,7 @@
 *
 * gmin and source stepping fail on this circuit at slow and cold, and at other
 * corners under mismatch. Each state is therefore reached by a transient: from
-* a seed operating point at the trim conditions for the first one, then from
+* a supply ramp at the trim conditions for the first one, then from
 * the last state with the new code or the corner's supply and temperature.
 * The deck is sourced again with nodesets and .ic cards from the settled
 * state, so the operating point of every analysis that follows converges by
