@@ -99,13 +99,12 @@ and the longer top transients added most of it, and the budget is open in
 the design review (F6).
 
 The whole of `.ci/run` on a clean clone of commit 10a90d9 with an empty HOME
-took 3321 s of `make test` on 8 cores (23 December 2026), with another
-worker's two ngspice runs on the same machine for part of it. It ended in
-SIGNOFF OPEN for signoff/cbpf.toml, with every failure on the pending list,
-and SIGNOFF PASS for signoff/cpole.toml. 59 of the 60 Monte Carlo samples
-gave figures. The modecap bench took one operating point from ngspice's
-transient fallback (noted by signoff); it now reaches its state by a supply
-ramp and a nodeset reload, and checks every operating point.
+took 3321 s of `make test` on 8 cores (23 December 2026). A second clean run
+on commit 4a35e6e, after the modecap bench reached its state by a supply ramp,
+took 2898 s. Both ended in SIGNOFF OPEN for signoff/cbpf.toml, with every
+failure on the pending list, and SIGNOFF PASS for signoff/cpole.toml. 59 of
+the 60 Monte Carlo samples gave figures. In the second run no bench took an
+operating point from ngspice's transient fallback.
 
 ## Layout of the pole section
 
