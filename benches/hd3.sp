@@ -17,7 +17,7 @@ v_bqn   d_qn  s_qn  dc 0 sin(0 -0.05 1e6 0 0 -90)
 
 .control
 save outip outin outqp outqn
-tran 5n 15u 0 5n
+tran 5n 15u 0 10n
 linearize v(outip) v(outin) v(outqp) v(outqn)
 let out_i = v(outip) - v(outin)
 let out_q = v(outqp) - v(outqn)

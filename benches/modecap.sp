@@ -1,13 +1,24 @@
 modecap: integrator node capacitance in normal and test mode
 * ==============================================================================
-* modecap.sp  Node load of a Gf input pair in both modes
+* modecap.sp  Node load of the cross-coupling in both modes
 * ==============================================================================
-* The node side of each gfsw is driven differentially at 1 MHz and the
-* capacitive part of its current is read with the switches closed (normal)
-* and open with the dummies on (test). The difference is the error the trim
-* sees, given in percent of the node capacitance (C1 11.63 pF, C3 19.65 pF).
+* Each node pair is driven differentially at 1 MHz and the capacitive part of
+* its current is read with the switches closed (normal) and open with the
+* dummies on (test). The difference is the error the trim sees, given in
+* percent of the node capacitance (C1 11.63 pF, C3 19.65 pF).
+*
+* The pole node is read on the whole section, with its wiring, so that
+* signoff/cpole.toml reads it on the extraction. Its Q nodes and all inputs
+* sit at vcm, so no Gm cell turns the drive into a current that changes with
+* the mode. The biquad node is read on one Gf input pair and its switches.
 
+* Leaf cells, for a configuration that does not list them
+.include cells/inv.sp
+.include cells/tgate.sp
+.include cells/ota.sp
+.include cells/bias.sp
 .include cells/gfsw.sp
+.include cells/cpole.sp
 
 v_sup   vsup  0     dc {vdd}
 v_ramp  vdd   vsup  dc 0 pwl(0 0 1 0)
@@ -27,62 +38,65 @@ xw1n    g1n   0     cparasitic c=80f
 e_o1    o1p   0     vcm 0 1
 e_o1n   o1n   0     vcm 0 1
 
-* pole pair, Gf of 49 units
+* pole section, I node driven
 e_a3    a3r   0     vcm 0 1
 v_a3p   a3p   a3r   dc 0 ac 0.5
 v_a3n   a3n   a3r   dc 0 ac -0.5
-xsw3    a3p a3n g3p g3n vcm test vdd 0 gfsw n=12 gf=49
-xgf3    g3p g3n o3p o3n vcm pb nb vcn vdd 0 ota n=49
-xw3p    g3p   0     cparasitic c=80f                      ; crossing wire, as in cbiquad.sp
-xw3n    g3n   0     cparasitic c=80f
-e_o3    o3p   0     vcm 0 1
-e_o3n   o3n   0     vcm 0 1
+e_q3p   q3p   0     vcm 0 1
+e_q3n   q3n   0     vcm 0 1
+e_i3    i3    0     vcm 0 1
+xpole   i3 i3 i3 i3 a3p a3n q3p q3n test pb nb vcn vcm vdd 0 cpole
 
 .control
-* The state comes from a supply ramp and is reloaded as nodesets, because the
-* servo bias has no operating point from scratch at ss_cold. Every op is
-* checked before its AC run.
+* Each mode's state comes from a transient, normal mode from a supply ramp
+* and test mode from the settled normal state, and is reloaded as nodesets,
+* because the servo bias has no operating point from scratch at ss_cold and
+* Newton does not get from one mode to the other. Every state is checked,
+* and each AC run repeats the operating point just checked.
 let supply_step = 0 - $&corner_vdd
 alter @v_ramp[pwl] = [ 0 $&supply_step 1e-6 0 ]
 save v_sup#branch vcm
 tran 20n 30e-6 0 50n uic
-let supply_ua = -i(v_sup)[length(time) - 1] * 1e6
-let healthy = (supply_ua gt 30) * (supply_ua lt 500) * (v(vcm)[length(time) - 1] gt 0.25)
-if healthy ne 1
-  echo "modecap: no running state after the supply ramp (supply $&supply_ua uA), no figures"
-  quit
-end
-wrnodev state.ic
-shell python3 \$ROOT/benches/nodeset.py run.sp state.ic state.sp
-source state.sp
-option reltol=1e-3
 
 foreach mode 0 1
+  if $mode = 1
+    alter v_mode dc = 1
+    save v_sup#branch vcm
+    tran 20n 5e-6 0 50n
+  end
+  let last = length(time) - 1
+  let supply_ua = -i(v_sup)[last] * 1e6
+  let drift = abs(i(v_sup)[last] - i(v_sup)[last - 20]) / abs(i(v_sup)[last])
+  let healthy = (supply_ua gt 100) * (supply_ua lt 1500) * (v(vcm)[last] gt 0.25) * (drift lt 0.01)
+  if healthy ne 1
+    echo "modecap: no settled state in mode $mode (supply $&supply_ua uA, drift $&drift), no figures"
+    quit
+  end
+  wrnodev state.ic
+  shell python3 \$ROOT/benches/nodeset.py --both run.sp state.ic state.sp
+  source state.sp
+  option reltol=1e-3
   alter v_mode dc = $mode
   op
   let supply_ua = -i(v_sup) * 1e6
-  let healthy = (supply_ua gt 30) * (supply_ua lt 500) * (v(vcm) gt 0.25)
+  let healthy = (supply_ua gt 100) * (supply_ua lt 1500) * (v(vcm) gt 0.25)
   if healthy ne 1
     echo "modecap: no operating point in mode $mode (supply $&supply_ua uA), no figures"
     quit
   end
+  ac lin 1 1e6 1e6
+  let c1 = -imag(i(v_a1p)) / (2 * pi * 1e6) * 1e15
+  let c3 = -imag(i(v_a3p)) / (2 * pi * 1e6) * 1e15
+  set c1_$mode = "$&c1"
+  set c3_$mode = "$&c3"
 end
-alter v_mode dc = 0
-ac lin 1 1e6 1e6
-let c1_normal = -imag(i(v_a1p)) / (2 * pi * 1e6) * 1e15
-let c3_normal = -imag(i(v_a3p)) / (2 * pi * 1e6) * 1e15
-set c1_normal = "$&c1_normal"
-set c3_normal = "$&c3_normal"
-alter v_mode dc = 1
-ac lin 1 1e6 1e6
-let c1_test = -imag(i(v_a1p)) / (2 * pi * 1e6) * 1e15
-let c3_test = -imag(i(v_a3p)) / (2 * pi * 1e6) * 1e15
-let delta1 = ($c1_normal - c1_test) / 11630 * 100
-let delta3 = ($c3_normal - c3_test) / 19650 * 100
-echo "c1_normal_ff = $c1_normal"
-echo "c1_test_ff = $&c1_test"
-echo "c3_normal_ff = $c3_normal"
-echo "c3_test_ff = $&c3_test"
+
+let delta1 = ($c1_0 - $c1_1) / 11630 * 100
+let delta3 = ($c3_0 - $c3_1) / 19650 * 100
+echo "c1_normal_ff = $c1_0"
+echo "c1_test_ff = $c1_1"
+echo "c3_normal_ff = $c3_0"
+echo "c3_test_ff = $c3_1"
 let cap_delta_pct = abs(delta1)
 if abs(delta3) gt cap_delta_pct
   let cap_delta_pct = abs(delta3)

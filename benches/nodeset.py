@@ -4,7 +4,7 @@
 # ==============================================================================
 """Write DECK again with its control blocks removed and one .nodeset line for
 every node voltage that ngspice's wrnodev left in NODES (.ic lines with --ic,
-both with --both).
+both with --both), or with --bare the netlist alone, for a fresh start.
 A bench sources the result, so that each later operating point starts from
 the running state and converges without gmin stepping, or a transient with
 uic starts from it.  Nothing is written on any fault, so the source command
@@ -84,18 +84,20 @@ def nodesets(text, skip=frozenset(), cards=(".nodeset",)):
 
 
 def main(arguments):
-    modes = {"--nodeset": (".nodeset",), "--ic": (".ic",), "--both": (".nodeset", ".ic")}
+    modes = {"--nodeset": (".nodeset",), "--ic": (".ic",), "--both": (".nodeset", ".ic"), "--bare": ()}
     cards = modes["--nodeset"]
     if arguments[:1] and arguments[0] in modes:
         cards, arguments = modes[arguments[0]], arguments[1:]
-    if len(arguments) != 3:
-        print("usage: nodeset.py [--nodeset | --ic | --both] DECK NODES OUT", file=sys.stderr)
+    if len(arguments) != (3 if cards else 2):
+        print("usage: nodeset.py [--nodeset | --ic | --both] DECK NODES OUT, or --bare DECK OUT", file=sys.stderr)
         return 2
-    deck, nodes, out = map(Path, arguments)
+    deck, out = Path(arguments[0]), Path(arguments[-1])
     out.unlink(missing_ok=True)
     try:
         lines = netlist(deck.read_text())
-        lines += nodesets(nodes.read_text(), driven(lines), cards) + [".end", ""]
+        if cards:
+            lines += nodesets(Path(arguments[1]).read_text(), driven(lines), cards)
+        lines += [".end", ""]
     except (OSError, ValueError, NodesetError) as error:
         print(f"nodeset.py: {error}", file=sys.stderr)
         return 1

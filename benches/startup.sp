@@ -65,7 +65,7 @@ foreach case 1 2 3
   end
   reset
   save v_sup#branch
-  tran 20n $tstop 0 50n uic
+  tran 20n $tstop 0 100n uic
   let t_end = time[length(time)-1]
   let t_a = t_end - 5u
   let t_b = t_end - 10u

@@ -14,7 +14,6 @@
 * for 15 us after each trial code before its tone window opens.
 .param t0=15u
 v_mode  c_mode   0  dc 0
-v_clk   clk      0  pulse(0 1 0 1n 1n 49n 100n)
 v_rst   rst_n    0  pwl(0 0 {t0+0.5u} 0 {t0+0.501u} 1)
 v_wcal  w_cal    0  pwl(0 0 {t0+1u} 0 {t0+1.001u} 1 {t0+1.5u} 1 {t0+1.501u} 0)
 b_cal   cal      0  v=(1-v(c_mode))*v(w_cal)
@@ -34,8 +33,16 @@ v_cin0  code0    0  dc 0
 .model from_logic dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
 .model trim_logic d_cosim simulation="ivlng" sim_args=["trim_fsm.vvp"]
 
-a_in    [clk rst_n cal flag strobe load code3 code2 code1 code0]
-+       [d_clk d_rst d_cal d_flag d_stb d_load d_c3 d_c2 d_c1 d_c0] to_logic
+* The 10 MHz clock is made on the digital side. As an analog pulse its four
+* corners a period were time-step breakpoints, and the filter was solved
+* three times as often as its own signals need.
+v_cclk  c_clk    0  dc 0
+a_clk   c_clk    d_clk  clock
+.model clock d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5
++                  init_phase=0 rise_delay=1n fall_delay=1n)
+
+a_in    [rst_n cal flag strobe load code3 code2 code1 code0]
++       [d_rst d_cal d_flag d_stb d_load d_c3 d_c2 d_c1 d_c0] to_logic
 a_fsm   [d_clk d_rst d_cal d_flag d_stb d_load d_c3 d_c2 d_c1 d_c0]
 +       [d_test d_t3 d_t2 d_t1 d_t0 d_busy d_done d_error] trim_logic
 a_out   [d_test d_t3 d_t2 d_t1 d_t0 d_busy d_done d_error]

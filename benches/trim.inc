@@ -9,8 +9,9 @@
 *
 * gmin and source stepping fail on this circuit at slow and cold, and at other
 * corners under mismatch. Each state is therefore reached by a transient: from
-* a supply ramp at the trim conditions for the first one, then from
-* the last state with the new code or the corner's supply and temperature.
+* a supply ramp at the trim conditions for the first one, then from the last
+* state with the next trial code, and for the corner from a supply ramp at the
+* corner's supply and temperature with the code found.
 * The deck is sourced again with nodesets and .ic cards from the settled
 * state, so the operating point of every analysis that follows converges by
 * Newton alone. Newton needs reltol 1e-3 for that at slow and cold, since at
@@ -46,35 +47,17 @@ alter v_cs0 dc = 0
 
 * The first state comes from a supply ramp, as at power-up, because gmin
 * stepping fails at ss with the servo and the transient fallback does not
-* always recover. The first transient below settles it again before any
-* reading is taken.
+* always recover.
 let supply_step = 0 - $trim_vdd
 alter @v_cramp[pwl] = [ 0 $&supply_step 1e-6 0 ]
-save vdd#branch vcm
+save vdd#branch vcm outip outin outqp outqn
 tran 20n 30e-6 0 50n uic
-let supply_ua = -i(vdd)[length(time) - 1] * 1e6
-let healthy = (supply_ua gt 150) * (supply_ua lt 2500) * (v(vcm)[length(time) - 1] gt 0.25)
-if healthy ne 1
-  echo "trim: no running state at the trim conditions (supply $&supply_ua uA)"
-  quit
-end
-wrnodev state.ic
-shell python3 \$ROOT/benches/nodeset.py --both run.sp state.ic state.sp
-source state.sp
-option reltol=1e-3
-option temp = $trim_temp
-alter v_csup dc = $trim_vdd
-alter v_ctest dc = 1
-alter v_cs1 dc = 0
-alter v_cs0 dc = 0
-set settle = 10e-6
+set state_from = "supply ramp"
 
 foreach bit 3 2 1 0 -1
   * ----------------------------------------------------------------------------
-  * Settle into the state and reload from it
+  * Check the settled state and reload from it
   * ----------------------------------------------------------------------------
-  save vdd#branch vcm outip outin outqp outqn
-  tran 20n $settle 0 50n
   let last = length(time) - 1
   let early = length(time) - 21
   let supply_ua = -i(vdd)[last] * 1e6
@@ -87,9 +70,10 @@ foreach bit 3 2 1 0 -1
     let healthy = healthy * (offset lt 0.2)
   end
   if healthy ne 1
-    echo "trim: no settled state before step $bit (supply $&supply_ua uA, drift $&drift, offset $&offset V)"
+    echo "trim: no settled state after the $state_from (supply $&supply_ua uA, drift $&drift, offset $&offset V)"
     quit
   end
+  echo "trim: settled after the $state_from, supply $&supply_ua uA, drift $&drift"
   wrnodev state.ic
   shell python3 \$ROOT/benches/nodeset.py --both run.sp state.ic state.sp
   source state.sp
@@ -109,7 +93,7 @@ foreach bit 3 2 1 0 -1
   let supply_ua = -i(vdd) * 1e6
   let healthy = (supply_ua gt 150) * (supply_ua lt 2500) * (v(vcm) gt 0.25)
   if healthy ne 1
-    echo "trim: no operating point before step $bit (supply $&supply_ua uA)"
+    echo "trim: no operating point after the $state_from (supply $&supply_ua uA)"
     quit
   end
   if $bit lt 0
@@ -144,38 +128,53 @@ foreach bit 3 2 1 0 -1
   end
 
   * ----------------------------------------------------------------------------
-  * Next trial code, or the corner in normal mode after the last bit
+  * Next trial code, from the last state
   * ----------------------------------------------------------------------------
-  * a step of 4 codes moves the tail current by about half
-  if $bit = 3
-    set settle = 20e-6
-    set state_t2 = 1
+  if $bit gt 0
+    set state_from = "step to bit $bit"
+    if $bit = 3
+      set state_t2 = 1
+    end
+    if $bit = 2
+      set state_t1 = 1
+    end
+    if $bit = 1
+      set state_t0 = 1
+    end
+    alter v_ct3 dc = $state_t3
+    alter v_ct2 dc = $state_t2
+    alter v_ct1 dc = $state_t1
+    alter v_ct0 dc = $state_t0
+    save vdd#branch vcm outip outin outqp outqn
+    tran 20n 8e-6 0 50n
   end
-  if $bit = 2
-    set settle = 15e-6
-    set state_t1 = 1
-  end
-  if $bit = 1
-    set settle = 12e-6
-    set state_t0 = 1
-  end
+
+  * ----------------------------------------------------------------------------
+  * The corner in normal mode, from power-up with the code held
+  * ----------------------------------------------------------------------------
+  * A jump from the trim temperature to -40 C in one transient stopped the
+  * time step at slow and cold. The part holds its code in the same way
+  * through a power cycle, so the corner state starts from the supply ramp.
   if $bit = 0
-    set settle = 25e-6
+    set state_from = "power-up at the corner"
     set state_test = 0
     set state_vdd = $corner_vdd
+    shell python3 \$ROOT/benches/nodeset.py --bare run.sp bare.sp
+    source bare.sp
     option temp = $corner_temp
+    alter v_csup dc = $corner_vdd
+    alter v_ctest dc = 0
+    alter v_cs1 dc = 0
+    alter v_cs0 dc = 0
+    alter v_ct3 dc = $state_t3
+    alter v_ct2 dc = $state_t2
+    alter v_ct1 dc = $state_t1
+    alter v_ct0 dc = $state_t0
+    let supply_step = 0 - $corner_vdd
+    alter @v_cramp[pwl] = [ 0 $&supply_step 1e-6 0 ]
+    save vdd#branch vcm outip outin outqp outqn
+    tran 20n 30e-6 0 50n uic
   end
-  alter v_ctest dc = $state_test
-  alter v_ct3 dc = $state_t3
-  alter v_ct2 dc = $state_t2
-  alter v_ct1 dc = $state_t1
-  alter v_ct0 dc = $state_t0
-
-  * A supply step at the start of the transient kicks every node held by its
-  * .ic card at once, and the step to 1.32 V stopped the time step at fast
-  * and hot. The supply is ramped over 2 us instead.
-  let supply_step = $state_vdd - $trim_vdd
-  alter @v_cramp[pwl] = [ 0 0 2e-6 $&supply_step ]
 end
 echo "code = $trim_code"
 .endc

@@ -149,8 +149,14 @@ XISNC  sa   vcc  x13  vss  sg13_lv_nmos w=4u l=0.5u ng=4
 
 * start-up clamp, off within about 0.3 V of vcm
 XKS    sa   sb   vcm  vss  sg13_lv_nmos w=1u l=0.5u
-xhold1 sa   sb   cap_cmim w=51.6u l=51.6u                     ; 8 pF in two, the loop's dominant pole
-xhold2 sa   sb   cap_cmim w=51.6u l=51.6u
+
+* The rppd in series with the hold capacitor puts a zero near 400 kHz, just
+* above the crossing. A lower zero gives more margin but leaves a slow tail
+* that costs start-up time at slow and cold.
+xhold1 ha   hb   cap_cmim w=51.6u l=51.6u                     ; 8 pF in two, the loop's dominant pole
+xhold2 ha   hb   cap_cmim w=51.6u l=51.6u
+XRZA   sa   ha   vss       rppd w=0.5u l=48.1u              ; 50 kOhm with XRZB
+XRZB   hb   sb   vss       rppd w=0.5u l=48.1u
 
 * steering pair, its tail caps the pb current at about 3 times mid code
 XSTT   st0  pg   vdd  vdd  sg13_lv_pmos w=48u l=2u ng=16  ; 7.5 uA
@@ -158,23 +164,26 @@ XSTA   sc   sa   st0  st0  sg13_lv_pmos w=12u l=1u ng=8
 XSTB   vss  sb   st0  st0  sg13_lv_pmos w=12u l=1u ng=8
 XSCN   x15  sc   vss  vss  sg13_lv_nmos w=8u l=4u ng=4
 XSCC   sc   vcc  x15  vss  sg13_lv_nmos w=8u l=0.5u ng=4
-XPBN   x6b  sc   vss  vss  sg13_lv_nmos w=8u l=4u ng=4     ; 1:1 into the pb replica
-XPBC   pb   vcc  x6b  vss  sg13_lv_nmos w=8u l=0.5u ng=4
+XPBN   x6b  sc   vss  vss  sg13_lv_nmos w=32u l=4u ng=16   ; 1:4 into the pb replica
+XPBC   pb   vcc  x6b  vss  sg13_lv_nmos w=32u l=0.5u ng=16
 
 * A fixed floor of about a quarter of the mid-code pb current keeps the nb
 * and vcm lines alive while the loop starts. Without it the replica's outputs
 * float high and starve the steering pair, which is a stable dead state.
-XPFN   x16  b0   vss  vss  sg13_lv_nmos w=0.6u l=4u
-XPFC   pb   vcc  x16  vss  sg13_lv_nmos w=1.2u l=0.5u
+XPFN   x16  b0   vss  vss  sg13_lv_nmos w=2.4u l=4u
+XPFC   pb   vcc  x16  vss  sg13_lv_nmos w=4.8u l=0.5u
 
 
 * --------------------------------------------------------------------------
 * pb line
 * --------------------------------------------------------------------------
 * Tail replica under an input-device replica with its gate at vcm, so its
-* Vds equals the OTA tail's (about 0.2 V). 4 units.
-XPT    w0   pb   vdd  vdd  sg13_lv_pmos w=8u  l=2u ng=4   ; 4 tail units
-XPI    pb   vcm  w0   w0   sg13_lv_pmos w=12u l=2u ng=4   ; 4 input units
+* Vds equals the OTA tail's (about 0.2 V). The tail gates of every OTA hang
+* on pb, so this diode is the servo's second pole. At 4 units it
+* sat at 100 to 200 kHz, next to the crossing, and the margin fell to 27 deg
+* at fast and hot. At 16 units the pole is four times higher.
+XPT    w0   pb   vdd  vdd  sg13_lv_pmos w=32u l=2u ng=16  ; 16 tail units
+XPI    pb   vcm  w0   w0   sg13_lv_pmos w=48u l=2u ng=16  ; 16 input units
 
 * --------------------------------------------------------------------------
 * nb line

@@ -7,6 +7,12 @@
 * capacitance is the same in both modes. The dummy PMOS gate stands in for the
 * Gf input, so it follows the input's corner, and the dummy MIM for the shunt
 * junction. The crossing wire itself is drawn or estimated at the level above.
+*
+* The shunts must hold the Gf input firmly. The stacked input device of the
+* Gf cell couples its output node back to its gate, so a soft shunt lets the
+* Gf cell load the node it drives in test mode only.
+* At size 1 this moved the pole node by 0.89 % at slow and cold (modecap
+* bench on the whole section); at size 8 by less than 0.1 %.
 
 .subckt gfsw ap an gp gn vcm test vdd vss n=12 gf=29
 .param dummy_base=83.7f dummy_gate=1.40u
@@ -16,8 +22,8 @@ xinv    test normal vdd vss inv
 
 xserp   ap   gp   normal vdd vss tgate n={n}                    ; under 0.3 ns with the Gf input at ss_cold
 xsern   an   gn   normal vdd vss tgate n={n}
-xshp    gp   vcm  test   vdd vss tgate n=1
-xshn    gn   vcm  test   vdd vss tgate n=1
+xshp    gp   vcm  test   vdd vss tgate n=8                     ; see below
+xshn    gn   vcm  test   vdd vss tgate n=8
 xdump   ap   dp   test   vdd vss tgate n={n}
 xdumn   an   dn   test   vdd vss tgate n={n}
 xcdp    dp   vss  cap_cmim w={dummy_w} l={dummy_w}                 ; sized by the modecap bench

@@ -184,3 +184,54 @@ Seed operating point with the servo
     source stepping, and in one of four Monte Carlo samples and at the
     nominal point the transient fallback failed too. Fix: the seed state
     comes from a supply ramp at power-up, as in the start-up bench.
+
+Clock of the top bench
+    The top bench drove trim_fsm's 10 MHz clock from an analog pulse source.
+    Its four corners a period were time-step breakpoints, so the filter was
+    solved every 3.5 ns on average (31,605 points for the 111 us
+    calibration) and one top run took 643 s. Fix: the clock is a digital
+    oscillator (d_osc) on the logic side, which the filter never sees. The
+    same run takes 204 s and gives the same code and 34.54 dB against
+    34.53 dB at tt.
+
+Second pole of the Gm servo
+    The pb line carries the tail gates of every OTA, and its 4-unit diode put
+    the servo's second pole at 100 to 200 kHz, next to the crossing. The
+    margin was 27 to 33 deg at code 0000 at tt, ss_cold and ff_hot, and a
+    code step rang for 14 us at ff_hot, which set the settle transients of
+    every bench. A 200 kOhm rppd in series with the hold capacitor gave 76 to
+    105 deg, but left a slow tail that stretched start-up at ss_cold from
+    18.8 us to 23.4 us, over the 20 us row. Fix: the pb diode is 16 units
+    with a 1:4 mirror from the steering pair and a four times larger floor,
+    which moves the pole four times higher, and a 50 kOhm zero sits just
+    above the crossing. The margin is 77 to 102 deg at the five corners and
+    codes 0000, 1000 and 1111 (1111 not reached at ff_cold), a code step
+    settles to 0.3 % in 7 us or less, and start-up at ss_cold takes 16.8 us.
+
+Wider OTA fingers
+    To cut the devices of the extracted section, the tails, input devices
+    and sinks of the unit OTA were drawn with fingers of 6 to 7 um instead of
+    one finger per unit (2, 1.5 and 1.2 um), which took the extraction from
+    2628 to 1764 MOS devices. The replicas in the bias still had the narrow
+    fingers, so their ratios to the OTAs moved, the trim no longer moved Gm
+    (ratios 0.77 to 0.83 over the whole search at ss_cold) and the filter
+    ended at code 1111 with 14.6 dB of image rejection at ff_cold. It was
+    taken back, since every OTA size would need the same finger width for
+    its ratios to hold.
+
+Wiring of the drawn section in its LVS netlist
+    The first copy of the extracted wiring was put into cells/cpole.sp,
+    ota.sp and gfsw.sp as kit cparasitic capacitors. signoff's LVS refuses
+    them in the netlist of a drawn cell. Fix: the capacitors form their own
+    subcircuit, cpole_wires, instantiated inside cpole. signoff/cbpf.toml
+    includes it from cells/cpole_wires.sp, and the LVS netlist of
+    signoff/cpole.toml takes the empty one from cells/cpole_wires_lvs.sp.
+
+Soft shunts at the Gf inputs
+    With the whole pole section in the modecap bench, the node capacitance
+    differed by 0.31 % at tt and 0.89 % at ss_cold between the modes, against
+    0.01 % on one Gf pair alone. The stacked input device of each Gf cell
+    couples its output node back to its gate, and in test mode a size-1
+    shunt held that gate, so the Gf cell loaded its own output node in test
+    mode only. Fix: shunts of size 8, which give 0.05 % or less at tt,
+    ss_cold and ff_hot.

@@ -50,6 +50,7 @@ CMIM_F_UM2 = 1.5            # the schematic's MIM density
 # control inverters, and on each side a dummy MIM of DUMMY_F and a dummy PMOS
 # gate of w = DUMMY_W_GF * gf, ng = max(1, floor(gf/4)), on vdd
 TGATE_W_N  = 2.0
+SHUNT_N    = 8
 TGATE_L    = 0.13
 INV        = {"p": (0.6, 0.2), "n": (0.3, 0.2)}
 DUMMY_F    = 83.7
@@ -65,7 +66,7 @@ OTA_ROW = [("xgf3qi", "ota", 49), ("xsw3q", "gfsw", 12),
 GFSW_GF = 49
 
 # C3: square cap_cmim units, each half of one pole's C3 is C3_UNITS of them
-C3_SIDE  = 28.075
+C3_SIDE  = 27.93
 C3_UNITS = 8
 
 # Plates of each unit kind, top first. Row 1 is row 0 turned about the array
@@ -510,7 +511,7 @@ def gfsw(n, gf):
     dummy PMOS gates below the switches in the vdd well, the dummy MIMs over
     the spine."""
     mirror = {"ap": "an", "gp": "gn", "dp": "dn", "vcm": "vcm"}
-    gates = [("serp", "ap", "gp", "normal", n), ("shp", "gp", "vcm", "test", 1), ("dump", "ap", "dp", "test", n)]
+    gates = [("serp", "ap", "gp", "normal", n), ("shp", "gp", "vcm", "test", SHUNT_N), ("dump", "ap", "dp", "test", n)]
     mirrored = [(name[:-1] + "n", mirror[a], mirror[b], on, size) for name, a, b, on, size in gates]
 
     def inverter(kind, into, out):
@@ -686,6 +687,7 @@ def main():
     for cell in kit_cells(out.with_name("cpole_pcells.gds")).values():
         library.add(cell, *cell.dependencies(True))
     library.write_gds(out)
+    out.with_name("cpole_boxes.json").write_text(json.dumps(boxes, indent=1))
 
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"wrote {out}: {x1 - x0:.1f} x {y1 - y0:.1f} um")

@@ -83,3 +83,19 @@ def test_missing_nodes_file_writes_nothing(tmp_path):
     out = tmp_path / "state.sp"
     assert nodeset.main([str(deck), str(tmp_path / "absent.ic"), str(out)]) == 1
     assert not out.exists()
+
+
+def test_bare_deck_has_neither_control_nor_cards(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(DECK)
+    out = tmp_path / "bare.sp"
+    assert nodeset.main(["--bare", str(deck), str(out)]) == 0
+    text = out.read_text()
+    assert "x1 n1 n2 cell" in text and text.rstrip().endswith(".end")
+    assert ".control" not in text and ".ic" not in text and ".nodeset" not in text
+
+
+def test_bare_deck_takes_no_nodes_file(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(DECK)
+    assert nodeset.main(["--bare", str(deck), str(tmp_path / "nodes"), str(tmp_path / "out")]) == 2
