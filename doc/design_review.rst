@@ -299,3 +299,61 @@ from 0.982 to 1.001 MHz and ripple from 0.99 to 1.57 dB. The tap voltage is
 still PTAT, so S1 stays open with S2 to S8. The hold capacitor change makes
 the servo about 1.5 times faster than the reviewed 3 pF version, so the
 phase margin of S2 is not better and was not measured again.
+
+Wiring of the drawn section and CI time
+=======================================
+
+The pole section was drawn and extracted with its schematic carrying no
+wiring, so no figure of signoff/cbpf.toml held the 9.24 pF of its drawn
+wiring, and one whole CI run took 301 CPU-minutes. The cases below were
+found and fixed in that work. Figures are from ``signoff sim`` runs of
+23 December 2026, on the schematic with the drawn wiring unless the
+extracted section is named.
+
+======  ==========================================  ========  ============================================  ==========================================
+Case    Failing case                                Severity  Fix                                           Covered by
+======  ==========================================  ========  ============================================  ==========================================
+G4      The schematic of cpole carried no wiring,   major     tools/wireloads.py copies every wiring        signoff/cpole.toml: own rows
+        so the cbpf figures held none of the                  capacitor of the extraction onto the nets of  passband_ripple_extracted (1.5 dB, stretch
+        section's 9.24 pF. With the extraction the            the schematic (cells/cpole_wires.sp, 1023     1.2 dB) and centre_frequency_extracted at
+        ripple was 1.45 dB at ss_cold and 1.43 at             capacitors, 9.24 pF), instantiated inside     the five corners: 0.88 to 1.33 dB, 1.001
+        ss_hot against 0.88 and 1.00 on the                   cpole, empty in its LVS netlist. The same     to 1.036 MHz (extracted). signoff/cbpf.toml:
+        schematic, and fc 1.034 MHz at ff_cold.               codes, fc within 0.3 %, irr within 0.06 dB    every row with the wiring, ripple 0.90 to
+        Cause: the wiring adds about 2 % to each              and ripple within 0.18 dB of the extraction   1.26 dB, fc 1.003 to 1.035 MHz. modecap
+        pole node and loads the Gf3 inputs, so the            at the five corners. C3 units 1 % smaller     with the wiring: 0.057 to 0.072 %
+        pole section sits below the biquad. At ss             (27.93 um). Gf shunts of size 8 (see below).
+        the code stays and the ripple rises; at ff
+        the trim takes the next code (0010 to 0011),
+        fc rises 2.5 % and the ripple falls. The
+        extraction without its wiring capacitors
+        gives 0.95 dB at ss_cold against 0.875 on
+        the schematic: the drawn devices add the
+        rest.
+G4a     The mode capacitance, read on the whole     major     Shunts of the Gf inputs from size 1 to 8, so  modecap bench on the whole pole section with
+        section with its wiring, differed by 0.31 %           the gate is held firmly in test mode          its wiring: 0.057 to 0.072 % at the five
+        at tt and 0.89 % at ss_cold. The Gf cell's                                                          corners. Once on the extraction at ss_cold:
+        output couples to its own gate through the                                                          0.137 % (left out of CI for its 260 s)
+        stacked input device, and in test mode a
+        size-1 shunt held that gate softly
+G6      One CI run took 301 CPU-minutes. The top    major     Clock of the top bench on the logic side      README, Simulation time: the CPU of every
+        bench's analog clock cut its time step to             (d_osc); servo second pole moved four times   bench and of a whole clean .ci/run
+        3.5 ns (643 s a run); the servo rang for 14           higher and a 50 kOhm zero (77 to 102 deg,
+        us after each code step (27 deg at ff_hot,            settles in 7 us), so the trim settles 8 us a
+        code 0000), so the trim settled 10 to 25 us           code; the search reads at the seed's own
+        a step; the extracted section has 2628 MOS            state; the corner state from a power-up at
+        devices                                               the corner; hd3 at a 10 ns and start-up at
+                                                              a 100 ns maximum step. ac 38 s and top 204
+                                                              s at tt alone (were 58 and 643 s)
+S2      Servo margin under 45 deg at the fast       major     pb diode 16 units with a 1:4 mirror and a     Scratch loop breaks at sc with Blackman's
+        corners and code 0000                                 four times larger floor, 50 kOhm in series    formula on the settled filter: 77 to 102
+                                                              with the hold capacitor                       deg at five corners, codes 0000, 1000 and
+                                                                                                            1111 (1111 not reached at ff_cold). The
+                                                                                                            servo loop is not yet a bench row
+S7      Start-up margin at ss_cold                  minor     The zero kept at 50 kOhm, since 200 kOhm      startup bench: 8.3 to 17.6 us at the five
+                                                              stretched start-up to 23.4 us                 corners
+======  ==========================================  ========  ============================================  ==========================================
+
+Tried and taken back: fingers of 6 to 7 um in the OTA's tails, input devices
+and sinks, which took the extraction from 2628 to 1764 MOS devices but moved
+the ratios to the bias replicas, so the trim no longer moved Gm (code 1111,
+14.6 dB at ff_cold). The extraction keeps one finger per unit.
