@@ -342,8 +342,9 @@ G6      One CI run took 301 CPU-minutes. The top    major     Clock of the top b
         code 0000), so the trim settled 10 to 25 us           code; the search reads at the seed's own
         a step; the extracted section has 2628 MOS            state; the corner state from a power-up at
         devices                                               the corner; hd3 at a 10 ns and start-up at
-                                                              a 100 ns maximum step. ac 38 s and top 204
-                                                              s at tt alone (were 58 and 643 s)
+                                                              a 100 ns maximum step. A clean .ci/run took
+                                                              150.5 CPU-minutes and 22.5 minutes on 8
+                                                              cores
 S2      Servo margin under 45 deg at the fast       major     pb diode 16 units with a 1:4 mirror and a     Scratch loop breaks at sc with Blackman's
         corners and code 0000                                 four times larger floor, 50 kOhm in series    formula on the settled filter: 77 to 102
                                                               with the hold capacitor                       deg at five corners, codes 0000, 1000 and

@@ -21,16 +21,16 @@ state machine (trim_fsm).
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/cbpf.toml BENCH --corner C
---samples 0` (schematic) or `signoff sim signoff/cpole.toml ac --corner C
---samples 0` (pole section extracted) on 23 December 2026, on the sources of
-the clean CI run named under Simulation time. The schematic carries the
-drawn wiring of the pole section (cells/cpole_wires.sp, below). The corners
-are named in the order tt / ss_cold / ss_hot / ff_cold / ff_hot.
+Every figure below is from the clean CI run named under Simulation time
+(23 December 2026): signoff/cbpf.toml on the schematic, which carries the
+drawn wiring of the pole section (cells/cpole_wires.sp, below), and
+signoff/cpole.toml with the pole section extracted. The same figures came
+from `signoff sim CONFIG BENCH --corner C --samples 0` runs of those sources.
+The corners are named in the order tt / ss_cold / ss_hot / ff_cold / ff_hot.
 
 | Row | Schematic | Extracted pole section | Bench |
 |---|---|---|---|
-| image_rejection (min 30 dB, stretch 33) | 34.49 / 34.46 / 34.23 / 34.53 / 34.60 dB | 34.45 / 34.44 / 34.21 / 34.46 / 34.55 dB | ac |
+| image_rejection (min 30 dB, stretch 33) | 34.49 / 34.46 / 34.23 / 34.52 / 34.60 dB | 34.45 / 34.44 / 34.21 / 34.46 / 34.55 dB | ac |
 | centre_frequency (0.95 to 1.05 MHz) | 1.015 / 1.003 / 1.007 / 1.035 / 1.025 MHz | 1.016 / 1.001 / 1.005 / 1.036 / 1.026 MHz | ac |
 | passband_ripple (max 1.5 dB, stretch 1.2 extracted) | 0.90 / 1.06 / 1.10 / 1.26 / 1.17 dB | 0.88 / 1.24 / 1.22 / 1.33 / 1.22 dB | ac |
 | trim code | 1000 / 1101 / 1101 / 0011 / 0011 | the same | ac |
@@ -47,13 +47,15 @@ are named in the order tt / ss_cold / ss_hot / ff_cold / ff_hot.
 Bold figures miss their limit and are listed in signoff/pending. The
 stability bench misses at code 1111, where the OTA tails leave saturation,
 and gives no figure at ss_cold and ff_cold, where the AC run at code 1000
-does not find the operating point just checked. In a Monte Carlo trial of
-30 samples at ss_cold and 30 at ss_hot (same day), 59 gave figures, with
-image rejection from 33.56 to 34.46 dB and ripple up to 1.75 dB at ss_hot. In
-ss_cold sample 29 the common mode of the biquad output cycles between 0.02
-and 0.45 V after power-up at the corner. The extracted figures are judged by
-the own rows of signoff/cpole.toml (passband_ripple_extracted,
-centre_frequency_extracted and the stretch row at 1.2 dB).
+does not find the operating point just checked. In the 60 Monte Carlo runs
+of the CI run (30 at ss_cold, 30 at ss_hot) 59 gave figures: image rejection
+from 32.99 to 34.62 dB, fc from 0.964 to 1.039 MHz and ripple from 0.88 to
+2.35 dB, which no row judges yet. In ss_cold sample 29 the common mode of the
+biquad output cycles between 0.02 and 0.45 V after power-up at the corner,
+so image_rejection_mc stays open. The extracted figures are judged by the own
+rows of signoff/cpole.toml (passband_ripple_extracted,
+centre_frequency_extracted and the stretch row at 1.2 dB, which ff_cold
+misses with 1.33 dB).
 
 The unit OTA's Gm on the real bias, trimmed at 27 C and 1.2 V, moves by the
 percentages below over temperature and supply (`tools/gm_drift.py`,
@@ -100,7 +102,39 @@ ripple at ss_cold against 0.875 dB on the schematic without wiring.
 
 ## Simulation time
 
-SIMTIME
+One run of each bench took the CPU time below, each a single-threaded
+ngspice run with seven others running beside it on 8 cores (`signoff sim`
+runs of 23 December 2026). The trim routine that the ac, hd3, noise and idd
+benches share starts at power-up at the trim conditions, reads each trial
+code 8 us after the code step, and reaches the corner by a power-up there
+with the code held, so no operating point needs ngspice's transient
+fallback. The two configurations run side by side in `make test`
+(signoff/cbpf.toml on 6 cores, signoff/cpole.toml on 2).
+
+| Bench | One run | Runs in CI | CPU in CI |
+|---|---|---|---|
+| ac | 54 to 57 s | 5 corners, 60 Monte Carlo samples, 5 under the planted fault | 67 min |
+| hd3 | 87 to 96 s | 5 | 8 min |
+| noise | 49 to 54 s | 5 | 4 min |
+| idd | 56 s | 1 | 1 min |
+| stability | 65 to 144 s | 5 | 8 min |
+| startup | 48 to 65 s | 5 | 5 min |
+| top | 210 to 230 s | 5 | 18 min |
+| ota, modecap | 3 to 11 s | 5 each | 1 min |
+| cpole ac, extracted | 190 to 210 s | 5 | 17 min |
+| layout, drc, lvs, pex, open-via fault, pytest | | | 3 min |
+
+These add up to about 132 CPU-minutes. The budget of the whole of `.ci/run`
+is 180 CPU-minutes and 30 minutes on 8 cores, of which 20 CPU-minutes are
+kept for the model bench and the logic flow that are not built yet.
+
+The whole of `.ci/run` on a clean clone of commit 2385ee7 with an empty HOME
+took 1352 s of `make test` and 22 min 33 s in all on 8 cores, with 147.7
+CPU-minutes of user time and 2.8 of system time (`time bash .ci/run`, 23
+December 2026). It ended in SIGNOFF OPEN for signoff/cbpf.toml, with every
+failure on the pending list, and SIGNOFF PASS for signoff/cpole.toml. No
+operating point came from ngspice's transient fallback. The run before the
+changes of this section took 301 CPU-minutes.
 
 ## Layout of the pole section
 
