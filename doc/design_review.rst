@@ -321,7 +321,7 @@ G4      The schematic of cpole carried no wiring,   major     tools/wireloads.py
         schematic, and fc 1.034 MHz at ff_cold.               codes, fc within 0.3 %, irr within 0.06 dB    every row with the wiring, ripple 0.90 to
         Cause: the wiring adds about 2 % to each              and ripple within 0.18 dB of the extraction   1.26 dB, fc 1.003 to 1.035 MHz. modecap
         pole node and loads the Gf3 inputs, so the            at the five corners. C3 units 1 % smaller     with the wiring: 0.057 to 0.072 %
-        pole section sits below the biquad. At ss             (27.93 um). Gf shunts of size 8 (see below).
+        pole section sits below the biquad. At ss             (27.93 um). Gf shunts of size 8 (G4a).
         the code stays and the ripple rises; at ff
         the trim takes the next code (0010 to 0011),
         fc rises 2.5 % and the ripple falls. The
