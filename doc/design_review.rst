@@ -317,32 +317,33 @@ G4      The schematic of cpole carried no wiring,   major     tools/wireloads.py
         so the cbpf figures held none of the                  capacitor of the extraction onto the nets of  passband_ripple_extracted (1.5 dB, stretch
         section's 9.24 pF. With the extraction the            the schematic (cells/cpole_wires.sp, 1023     1.2 dB) and centre_frequency_extracted at
         ripple was 1.45 dB at ss_cold and 1.43 at             capacitors, 9.24 pF), instantiated inside     the five corners: 0.88 to 1.33 dB, 1.001
-        ss_hot against 0.88 and 1.00 on the                   cpole, empty in its LVS netlist. The same     to 1.036 MHz (extracted). signoff/cbpf.toml:
-        schematic, and fc 1.034 MHz at ff_cold.               codes, fc within 0.3 %, irr within 0.06 dB    every row with the wiring, ripple 0.90 to
-        Cause: the wiring adds about 2 % to each              and ripple within 0.18 dB of the extraction   1.26 dB, fc 1.003 to 1.035 MHz. modecap
-        pole node and loads the Gf3 inputs, so the            at the five corners. C3 units 1 % smaller     with the wiring: 0.057 to 0.072 %
-        pole section sits below the biquad. At ss             (27.93 um). Gf shunts of size 8 (G4a).
+        ss_hot against 0.88 and 1.00 on the                   cpole, empty in its LVS netlist. The same     to 1.036 MHz (extracted).
+        schematic, and fc 1.034 MHz at ff_cold.               codes, fc within 0.2 %, irr within 0.06 dB    signoff/cbpf.toml: every row with the
+        Cause: the wiring adds about 2 % to each              and ripple within 0.18 dB of the extraction   wiring, ripple 0.90 to 1.26 dB, fc 1.003
+        pole node and loads the Gf3 inputs, so the            at the five corners. C3 units 1 % smaller     to 1.035 MHz
+        pole section sits below the biquad. At ss             (27.93 um). Gf shunts of size 8 (G4a)
         the code stays and the ripple rises; at ff
-        the trim takes the next code (0010 to 0011),
-        fc rises 2.5 % and the ripple falls. The
-        extraction without its wiring capacitors
-        gives 0.95 dB at ss_cold against 0.875 on
-        the schematic: the drawn devices add the
-        rest.
-G4a     The mode capacitance, read on the whole     major     Shunts of the Gf inputs from size 1 to 8, so  modecap bench on the whole pole section with
-        section with its wiring, differed by 0.31 %           the gate is held firmly in test mode          its wiring: 0.057 to 0.072 % at the five
-        at tt and 0.89 % at ss_cold. The Gf cell's                                                          corners. Once on the extraction at ss_cold:
-        output couples to its own gate through the                                                          0.137 % (left out of CI for its 260 s)
-        stacked input device, and in test mode a
-        size-1 shunt held that gate softly
+        the trim takes the next code (0010 to
+        0011), fc rises 2.5 % and the ripple
+        falls. The extraction without its wiring
+        capacitors gives 0.95 dB at ss_cold
+        against 0.875 on the schematic: the drawn
+        devices add the rest
+G4a     The mode capacitance, read on the whole     major     Shunts of the Gf inputs from size 1 to 8, so  modecap bench on the whole pole section
+        section with its wiring, differed by 0.31             the gate is held firmly in test mode          with its wiring: 0.057 to 0.072 % at the
+        % at tt and 0.89 % at ss_cold. The Gf                                                               five corners. Once on the extraction at
+        cell's output couples to its own gate                                                               ss_cold: 0.137 % (left out of CI for its
+        through the stacked input device, and in                                                            260 s)
+        test mode a size-1 shunt held that gate
+        softly
 G6      One CI run took 301 CPU-minutes. The top    major     Clock of the top bench on the logic side      README, Simulation time: the CPU of every
         bench's analog clock cut its time step to             (d_osc); servo second pole moved four times   bench and of a whole clean .ci/run
-        3.5 ns (643 s a run); the servo rang for 14           higher and a 50 kOhm zero (77 to 102 deg,
-        us after each code step (27 deg at ff_hot,            settles in 7 us), so the trim settles 8 us a
-        code 0000), so the trim settled 10 to 25 us           code; the search reads at the seed's own
-        a step; the extracted section has 2628 MOS            state; the corner state from a power-up at
-        devices                                               the corner; hd3 at a 10 ns and start-up at
-                                                              a 100 ns maximum step. A clean .ci/run took
+        3.5 ns (643 s a run); the servo rang for              higher and a 50 kOhm zero (77 to 102 deg,
+        14 us after each code step (27 deg at                 settles in 7 us), so the trim settles 8 us a
+        ff_hot, code 0000), so the trim settled 10            code; the search reads at the seed's own
+        to 25 us a step; the extracted section has            state; the corner state from a power-up at
+        2628 MOS devices                                      the corner; hd3 at a 10 ns and start-up at a
+                                                              100 ns maximum step. A clean .ci/run took
                                                               150.5 CPU-minutes and 22.5 minutes on 8
                                                               cores
 S2      Servo margin under 45 deg at the fast       major     pb diode 16 units with a 1:4 mirror and a     Scratch loop breaks at sc with Blackman's
