@@ -50,10 +50,10 @@ stability: common-mode loops of the filter nodes and the test buffer
 * of them in a ring of two nodes make positive feedback); this node's CMFB
 * then holds it alone, and its gain at 100 Hz is how much it has to spare.
 *
-* The state. A seed operating point at the trim conditions (27 C, 1.2 V, code
-* 1000, test mode, as in benches/trim.inc), then the corner in normal mode
-* and each code reached by a short transient, the deck reloaded with
-* nodesets and .ic cards from the settled state (benches/nodeset.py), so
+* The state. Code 1000 from a supply ramp at the corner in normal mode, as
+* at power-up, then 1111 and 0000 each by a short transient from it, the
+* deck reloaded with nodesets and .ic cards from the settled state
+* (benches/nodeset.py), so
 * every later operating point converges by Newton alone. The run stops
 * without figures on a nan, a dead or runaway supply, vcm out of its band,
 * an unsettled state, a held net that is not in the netlist, or an AC run
@@ -133,8 +133,6 @@ c_hbs     xtb.s                   0  1e-18
 set num_threads = 1
 option keepopinfo
 set corner_vdd = "$&corner_vdd"
-set trim_vdd = "$&trim_vdd"
-set trim_temp = "$&trim_temp"
 
 * ------------------------------------------------------------------------------
 * Loops
@@ -154,46 +152,15 @@ set sweep = ( dec 10 100 1g )
 echo "* loops of benches/stability.sp: kind name code file" > stability.loops
 
 * ------------------------------------------------------------------------------
-* Seed at the trim conditions, test mode, code 1000
-* ------------------------------------------------------------------------------
-* As in benches/trim.inc, the seed comes from a supply ramp at the trim
-* conditions in test mode. The first transient below takes the state into
-* normal mode at the corner.
-* The deck's own temperature is the corner's.
-tran 1n 2n 0 1n uic
-let corner_temp = v(p_temp)[0]
-set corner_temp = "$&corner_temp"
-option temp = $trim_temp
-alter v_csup dc = $trim_vdd
-alter v_ctest dc = 1
-let supply_step = 0 - $trim_vdd
-alter @v_cramp[pwl] = [ 0 $&supply_step 1e-6 0 ]
-save vdd#branch v_tsup#branch vcm
-tran 20n 30e-6 0 50n uic
-let last = length(time) - 1
-let supply_ua = (-i(vdd)[last] - i(v_tsup)[last]) * 1e6
-let healthy = (supply_ua gt 150) * (supply_ua lt 2500) * (v(vcm)[last] gt 0.25)
-if healthy ne 1
-  echo "stability: no running state at the trim conditions (supply $&supply_ua uA), no figures"
-  quit
-end
-wrnodev state.ic
-shell python3 \$ROOT/benches/nodeset.py --both run.sp state.ic state.sp
-remcirc
-source state.sp
-option reltol=1e-3
-
-* ------------------------------------------------------------------------------
 * Codes
 * ------------------------------------------------------------------------------
-* Code 1000 is reached from the seed at the corner's supply and temperature,
-* then 1111 and 0000 each from the settled state of 1000.
+* Code 1000 comes from a supply ramp at the corner in normal mode, as at
+* power-up, and 1111 and 0000 each from the settled state of 1000.
 set code_t3   = ( 1    1    0    )
 set code_t2   = ( 0    1    0    )
 set code_t1   = ( 0    1    0    )
 set code_t0   = ( 0    1    0    )
-set code_from = ( seed 1000 1000 )
-set code_settle = ( 25e-6 20e-6 25e-6 )
+set code_from = ( power-up 1000 1000 )
 foreach c 1 2 3
   set code = "$code_t3[$c]$code_t2[$c]$code_t1[$c]$code_t0[$c]"
   if $c = 3
@@ -205,20 +172,20 @@ foreach c 1 2 3
   * ----------------------------------------------------------------------------
   * Settle into the state and reload from it
   * ----------------------------------------------------------------------------
-  option temp = $corner_temp
+  alter v_csup dc = $corner_vdd
   alter v_ctest dc = 0
   alter v_ct3 dc = $code_t3[$c]
   alter v_ct2 dc = $code_t2[$c]
   alter v_ct1 dc = $code_t1[$c]
   alter v_ct0 dc = $code_t0[$c]
-  if $c = 1
-    let supply_step = $corner_vdd - $trim_vdd
-    alter @v_cramp[pwl] = [ 0 0 2e-6 $&supply_step ]
-  else
-    alter v_csup dc = $corner_vdd
-  end
   save vdd#branch v_tsup#branch vcm
-  tran 20n $code_settle[$c] 0 50n
+  if $c = 1
+    let supply_step = 0 - $corner_vdd
+    alter @v_cramp[pwl] = [ 0 $&supply_step 1e-6 0 ]
+    tran 20n 30e-6 0 50n uic
+  else
+    tran 20n 12e-6 0 50n
+  end
   let last = length(time) - 1
   let early = length(time) - 21
   let supply_ua = (-i(vdd)[last] - i(v_tsup)[last]) * 1e6
@@ -237,7 +204,6 @@ foreach c 1 2 3
   source state.sp
   option reltol=1e-3
   option keepopinfo
-  option temp = $corner_temp
   alter v_csup dc = $corner_vdd
   alter v_ctest dc = 0
   alter v_ct3 dc = $code_t3[$c]

@@ -75,24 +75,24 @@ XPCC   vpc  vcc  x11  vss  sg13_lv_nmos w=1u l=0.5u
 * keeps the replica's input common mode within 15 mV of vcm.
 XIVP   ivp  pg   vdd  vdd  sg13_lv_pmos w=3u l=2u          ; Iv, one M1 finger
 XIVPC  ra   vpc  ivp  vdd  sg13_lv_pmos w=3u l=0.5u
-XRRH   ra   rh   vss       rhigh w=0.5u l=2.0u
-XRRA   rh   vcm  vss       rppd  w=0.5u l=173.90u
-XRRB   vcm  r15  vss       rppd  w=0.5u l=86.59u
-XRS14  r15  r14  vss       rppd  w=0.5u l=12.19u
-XRS13  r14  r13  vss       rppd  w=0.5u l=12.74u
-XRS12  r13  r12  vss       rppd  w=0.5u l=13.31u
-XRS11  r12  r11  vss       rppd  w=0.5u l=13.91u
-XRS10  r11  r10  vss       rppd  w=0.5u l=14.54u
-XRS9   r10  r9   vss       rppd  w=0.5u l=15.19u
-XRS8   r9   r8   vss       rppd  w=0.5u l=15.88u
-XRS7   r8   r7   vss       rppd  w=0.5u l=16.59u
-XRS6   r7   r6   vss       rppd  w=0.5u l=17.34u
-XRS5   r6   r5   vss       rppd  w=0.5u l=18.12u
-XRS4   r5   r4   vss       rppd  w=0.5u l=18.94u
-XRS3   r4   r3   vss       rppd  w=0.5u l=19.79u
-XRS2   r3   r2   vss       rppd  w=0.5u l=20.68u
-XRS1   r2   r1   vss       rppd  w=0.5u l=21.61u
-XRS0   r1   r0   vss       rppd  w=0.5u l=22.58u
+XRRH   ra   rh   vss       rhigh w=0.5u l=1.50u
+XRRA   rh   vcm  vss       rppd  w=0.5u l=130.43u
+XRRB   vcm  r15  vss       rppd  w=0.5u l=64.94u
+XRS14  r15  r14  vss       rppd  w=0.5u l=9.14u
+XRS13  r14  r13  vss       rppd  w=0.5u l=9.55u
+XRS12  r13  r12  vss       rppd  w=0.5u l=9.98u
+XRS11  r12  r11  vss       rppd  w=0.5u l=10.43u
+XRS10  r11  r10  vss       rppd  w=0.5u l=10.90u
+XRS9   r10  r9   vss       rppd  w=0.5u l=11.39u
+XRS8   r9   r8   vss       rppd  w=0.5u l=11.91u
+XRS7   r8   r7   vss       rppd  w=0.5u l=12.44u
+XRS6   r7   r6   vss       rppd  w=0.5u l=13.00u
+XRS5   r6   r5   vss       rppd  w=0.5u l=13.59u
+XRS4   r5   r4   vss       rppd  w=0.5u l=14.21u
+XRS3   r4   r3   vss       rppd  w=0.5u l=14.84u
+XRS2   r3   r2   vss       rppd  w=0.5u l=15.51u
+XRS1   r2   r1   vss       rppd  w=0.5u l=16.21u
+XRS0   r1   r0   vss       rppd  w=0.5u l=16.93u
 XIVN   x12  b0   vss  vss  sg13_lv_nmos w=0.5u l=4u
 XIVC   r0   vcc  x12  vss  sg13_lv_nmos w=1u l=0.5u
 
@@ -135,20 +135,25 @@ xsel3_0b m2_1   rb     tp3 vdd vss tgate n=0.25
 * --------------------------------------------------------------------------
 * Gm servo
 * --------------------------------------------------------------------------
-* A size-8 replica OTA sees the tap voltage (66 to 128 mV) and its output
-* current is held against Is = 4 Iv, so every OTA on pb, nb and vcn gets
-* Gm = 1 / (2 R) whatever the process, supply and temperature. The replica's
-* offset adds to the tap voltage, so both are made large against it.
-xrep   ra   rb   sa   sb   vcm pb nb vcn vdd vss ota n=8
+* A size-16 replica OTA sees the tap voltage (50 to 96 mV) and its output
+* current is held against Is = 6 Iv, so every OTA on pb, nb and vcn gets
+* Gm = 3 / (8 R), R the tap's resistance, whatever the process, supply and
+* temperature. The replica's offset adds to the tap voltage, so the replica
+* is large. The tap voltage is kept within the linear range of the lightly
+* degenerated OTA, since its compression at the low codes shortens the trim
+* range.
+xrep   ra   rb   sa   sb   vcm pb nb vcn vdd vss ota n=16
 
 * Is, sunk at sa and sourced at sb
-XISP   isp  pg   vdd  vdd  sg13_lv_pmos w=12u l=2u ng=4   ; Is = 4 Iv
-XISPC  sb   vpc  isp  vdd  sg13_lv_pmos w=12u l=0.5u ng=4
-XISN   x13  b0   vss  vss  sg13_lv_nmos w=2u l=4u ng=4
-XISNC  sa   vcc  x13  vss  sg13_lv_nmos w=4u l=0.5u ng=4
+XISP   isp  pg   vdd  vdd  sg13_lv_pmos w=18u l=2u ng=6   ; Is = 6 Iv
+XISPC  sb   vpc  isp  vdd  sg13_lv_pmos w=18u l=0.5u ng=6
+XISN   x13  b0   vss  vss  sg13_lv_nmos w=3u l=4u ng=6
+XISNC  sa   vcc  x13  vss  sg13_lv_nmos w=6u l=0.5u ng=6
 
-* start-up clamp, off within about 0.3 V of vcm
-XKS    sa   sb   vcm  vss  sg13_lv_nmos w=1u l=0.5u
+* Start-up clamp, off within about 0.3 V of vcm. While the replica's outputs
+* sit high, the steering pair has no headroom at 1.08 V, and the clamp pulls
+* sa down to vcm.
+XKS    sa   sb   vcm  vss  sg13_lv_nmos w=8u l=0.5u
 
 * The rppd in series with the hold capacitor puts a zero near 400 kHz, just
 * above the crossing. A lower zero gives more margin but leaves a slow tail
@@ -182,13 +187,13 @@ XPFC   pb   vcc  x16  vss  sg13_lv_nmos w=4.8u l=0.5u
 * on pb, so this diode is the servo's second pole. At 4 units it
 * sat at 100 to 200 kHz, next to the crossing, and the margin fell to 27 deg
 * at fast and hot. At 16 units the pole is four times higher.
-XPT    w0   pb   vdd  vdd  sg13_lv_pmos w=32u l=2u ng=16  ; 16 tail units
+XPT    w0   pb   vdd  vdd  sg13_lv_pmos w=48u l=2u ng=16  ; 16 tail units
 XPI    pb   vcm  w0   w0   sg13_lv_pmos w=48u l=2u ng=16  ; 16 input units
 
 * --------------------------------------------------------------------------
 * nb line
 * --------------------------------------------------------------------------
-XNT    w1   pb   vdd  vdd  sg13_lv_pmos w=8u  l=2u ng=4   ; 2.4 uA x k
+XNT    w1   pb   vdd  vdd  sg13_lv_pmos w=12u l=2u ng=4   ; 2.4 uA x k
 XNI    nb   vcm  w1   w1   sg13_lv_pmos w=12u l=2u ng=4
 XNC    nb   vcn  y1   vss  sg13_lv_nmos w=24u l=0.5u ng=12 ; wide, makes up the DIBL of the OTA cascodes at vcm
 XNS    y1   nb   vss  vss  sg13_lv_nmos w=6u  l=4u ng=5   ; 5 sink units of 0.48 uA x k
@@ -200,7 +205,7 @@ XNS    y1   nb   vss  vss  sg13_lv_nmos w=6u  l=4u ng=5   ; 5 sink units of 0.48
 * rppds only see fixed currents and z stays near 0.175 V at all codes. The
 * core current alone makes z rise about 0.5 mV/K; the divider from the
 * short-channel diode vd cancels most of it.
-XVT    w2   pb   vdd  vdd  sg13_lv_pmos w=8u  l=2u ng=4
+XVT    w2   pb   vdd  vdd  sg13_lv_pmos w=12u l=2u ng=4
 XVI    vcn  vcm  w2   w2   sg13_lv_pmos w=12u l=2u ng=4
 XVC    vcn  vcn  z    vss  sg13_lv_nmos w=8u  l=0.5u ng=4 ; replica cascode
 XVS    z    nb   vss  vss  sg13_lv_nmos w=6u  l=4u ng=5   ; returns 2.4 uA x k
@@ -217,8 +222,14 @@ XVDN   vd   vd   vss  vss  sg13_lv_nmos w=4u  l=0.5u      ; short channel, same 
 * fixed current crosses the rppd only, so the 0.2 V step does not scale with k.
 * The fixed sink is twice the injection so vcm is pulled down before nb is up,
 * because the vcm-gated cascodes of the pb and nb lines choke while vcm is high.
+* Half of the drop is rhigh, whose negative TC takes about a third of the
+* drop's rise with temperature away, so vcm sits lower at -40 C. At code
+* 1111 the OTA tails then keep 60 mV of saturation margin at ss_cold against
+* 14 mV with rppd alone, and the cascodes 36 mV at ss_hot (size-10 OTA on
+* the bias).
 XMR    vcm  pv   vdd  vdd  sg13_lv_pmos w=18u l=2u ng=6   ; 6 input units for 2.4 uA x k + 1.2 uA
-XMRR   pv   vcm  vss       rppd w=0.5u l=400u           ; 0.2 V at 1.0 uA
+XMRR   pv   xm   vss       rppd w=0.5u l=200u           ; 0.2 V at 1.0 uA with XMRH
+XMRH   xm   vcm  vss       rhigh w=0.5u l=38.2u
 XMRF   pv   pg   vdd  vdd  sg13_lv_pmos w=6u  l=2u ng=2   ; fixed 1.2 uA
 XMRC   vcm  vcn  y2   vss  sg13_lv_nmos w=8u  l=0.5u ng=4
 XMRS   y2   nb   vss  vss  sg13_lv_nmos w=6u  l=4u ng=5   ; 2.4 uA x k

@@ -1,7 +1,8 @@
 * ==============================================================================
 * ota.sp  Source-degenerated unit OTA with CMFB
 * ==============================================================================
-* One unit slice carries 0.6 uA per side at code 1000 and gives about 3 uS.
+* One unit slice carries about 0.45 uA per side at code 1000 and gives about
+* 2.7 uS.
 * Size n scales every width (and divides the degeneration resistor), so Gm
 * ratios are set by n.
 
@@ -10,35 +11,43 @@
 * ------------------------------------------------------------------------------
 * Tails and input pair
 * ------------------------------------------------------------------------------
-xtailp  sp  pb   vdd  vdd  sg13_lv_pmos w={2u*n}  l=2u   ng={max(1,floor(n))}  ; 0.3 uA/um, gm/ID 14, Vsd,sat 0.14
-xtailn  sn  pb   vdd  vdd  sg13_lv_pmos w={2u*n}  l=2u   ng={max(1,floor(n))}
-xinp    dn   inp sp   sp   sg13_lv_pmos w={1.5u*n} l=1u   ng={max(1,floor(n))}  ; 0.4 uA/um, gm/ID 16, short L for low Cgs
+xtailp  sp  pb   vdd  vdd  sg13_lv_pmos w={3u*n}  l=2u   ng={max(1,floor(n))}  ; wide for saturation margin at code 1111
+xtailn  sn  pb   vdd  vdd  sg13_lv_pmos w={3u*n}  l=2u   ng={max(1,floor(n))}
+xinp    dn   inp sp   sp   sg13_lv_pmos w={1.5u*n} l=1u   ng={max(1,floor(n))}  ; gm/ID about 16, short L for low Cgs
 xinn    dp   inn sn   sn   sg13_lv_pmos w={1.5u*n} l=1u   ng={max(1,floor(n))}
 
 * Each input device is the lower half of a composite transistor. The upper
 * device shares its gate and runs at one twelfth of its current density, so
 * the lower one runs 40 to 60 mV into triode and the pair acts as one long
 * device. With the bulk on the source Gm*Rout is gm*ro of the input, and the
-* stack raises it from 41.5 to about 51 dB at tt at code 1000, with no extra
-* bias line. It raises the source node by about 10 mV, which the tail's
-* headroom at the top code must carry.
+* stack raises it from 41.5 to 53 to 56 dB at code 1000, with no extra bias
+* line. It raises the source node by about 10 mV, which the tail's headroom
+* at the top code must carry.
 xcpn    outn inp dn   sp   sg13_lv_pmos w={9u*n} l=0.5u ng={max(1,floor(n))}
 xcpp    outp inn dp   sn   sg13_lv_pmos w={9u*n} l=0.5u ng={max(1,floor(n))}
-xdeg    sp  sn   vss       rppd         w=1u      l={730u/n}                   ; 2/gm, so gm*Rs = 1
+xdeg    sp  sn   vss       rppd         w=1u      l={365u/n}                   ; gm*R/2 about 0.33 at code 1000
 
-* Cgs of the stack against the degeneration gives about 0.9 deg of lag at
-* 1 MHz, which the filter reads as Q enhancement rising with frequency. This
-* capacitor puts a zero on it (20 fF per unit, from the ota bench phase sweep).
-xlead   sp  sn   cap_cmim     w={sqrt(n*20f/1.5e-3)} l={sqrt(n*20f/1.5e-3)}
+* The degeneration is light, because the servo asks 36 % more Gm at code 1111
+* than at 1000. With gm*R/2 = 1 that took twice the mid-code current, and the
+* tails left saturation at the top code. Now it takes 1.8 times a current
+* that is 30 % lower, and every tail, sink and cascode keeps 16 mV or more of
+* saturation margin at 1111 on the five corners (size-10 OTA on the bias,
+* outputs at vcm).
+*
+* Cgs of the stack against the degeneration lags by about 0.5 deg at 1 MHz,
+* which the filter reads as Q enhancement rising with frequency. This
+* capacitor puts a zero on it (70 fF per unit leaves -0.1 to -0.3 deg, ota
+* bench).
+xlead   sp  sn   cap_cmim     w={sqrt(n*70f/1.5e-3)} l={sqrt(n*70f/1.5e-3)}
 
 * ------------------------------------------------------------------------------
 * Cascoded sinks
 * ------------------------------------------------------------------------------
 xcasp   outp vcn xp   vss  sg13_lv_nmos w={6u*n}  l=2u   ng={max(1,floor(n))}  ; 2 um, the sink side set Gm*Rout at the top codes
 xcasn   outn vcn xn   vss  sg13_lv_nmos w={6u*n}  l=2u   ng={max(1,floor(n))}
-xsinkp  xp  nb   vss  vss  sg13_lv_nmos w={1.2u*n} l=4u  ng={max(1,floor(n))}  ; 0.48 uA, 80 % of the tail
+xsinkp  xp  nb   vss  vss  sg13_lv_nmos w={1.2u*n} l=4u  ng={max(1,floor(n))}  ; 80 % of the tail
 xsinkn  xn  nb   vss  vss  sg13_lv_nmos w={1.2u*n} l=4u  ng={max(1,floor(n))}
-xtrimp  xp  cm   vss  vss  sg13_lv_nmos w={0.3u*n} l=4u  ng=1                   ; 0.12 uA, CMFB share
+xtrimp  xp  cm   vss  vss  sg13_lv_nmos w={0.3u*n} l=4u  ng=1                   ; CMFB share, 20 %
 xtrimn  xn  cm   vss  vss  sg13_lv_nmos w={0.3u*n} l=4u  ng=1
 
 * ------------------------------------------------------------------------------
@@ -46,8 +55,8 @@ xtrimn  xn  cm   vss  vss  sg13_lv_nmos w={0.3u*n} l=4u  ng=1
 * ------------------------------------------------------------------------------
 * Two gate-sensing pairs leave the outputs unloaded. Their vcm halves feed the
 * diode, so a rising output pulls more sink current.
-xcmtp   tp  pb   vdd  vdd  sg13_lv_pmos w={0.4u*n} l=2u   ng=1                   ; 0.12 uA tail each
-xcmtn   tn  pb   vdd  vdd  sg13_lv_pmos w={0.4u*n} l=2u   ng=1
+xcmtp   tp  pb   vdd  vdd  sg13_lv_pmos w={0.6u*n} l=2u   ng=1                   ; 20 % of the tail each
+xcmtn   tn  pb   vdd  vdd  sg13_lv_pmos w={0.6u*n} l=2u   ng=1
 xcmpo   vss  outp tp  tp   sg13_lv_pmos w={0.3u*n} l=2u   ng=1                   ; same density as the input pair
 xcmpr   cm   vcm  tp  tp   sg13_lv_pmos w={0.3u*n} l=2u   ng=1
 xcmno   vss  outn tn  tn   sg13_lv_pmos w={0.3u*n} l=2u   ng=1
