@@ -11,8 +11,9 @@ The deck writes a manifest, one line per loop and code:
 and a last line 'done' when it has read every loop; without it the deck
 stopped early (a failed operating point) and no figure is printed.
 
-with KIND cmfb (a filter node's common-mode loop) or buffer (the test buffer
-into the pad), and FILE a wrdata record of two complex impedances at the
+with KIND cmfb (a filter node's common-mode loop), buffer (the test buffer
+into the pad) or servo (the Gm servo of the bias, read differentially at its
+hold capacitor), and FILE a wrdata record of two complex impedances at the
 loop's port against frequency, each preceded by its own frequency column:
 Z_closed (every loop running) and Z_held (this loop's controlling nets held
 at AC ground). By Blackman's formula the return ratio is
@@ -44,7 +45,7 @@ import math
 import sys
 from pathlib import Path
 
-KINDS = ("cmfb", "buffer")
+KINDS = ("cmfb", "buffer", "servo")
 MIN_POINTS = 8
 
 

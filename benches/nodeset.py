@@ -4,7 +4,9 @@
 # ==============================================================================
 """Write DECK again with its control blocks removed and one .nodeset line for
 every node voltage that ngspice's wrnodev left in NODES (.ic lines with --ic,
-both with --both), or with --bare the netlist alone, for a fresh start.
+both with --both), or with --bare the netlist alone, for a fresh start. A
+top-level node that the deck does not have, such as one of another deck
+whose state is reused, gets no card.
 A bench sources the result, so that each later operating point starts from
 the running state and converges without gmin stepping, or a transient with
 uic starts from it.  Nothing is written on any fault, so the source command
@@ -62,7 +64,25 @@ def driven(lines):
     return nodes
 
 
-def nodesets(text, skip=frozenset(), cards=(".nodeset",)):
+def top_nodes(lines):
+    """Nodes named in the deck's top-level element lines. A node of a
+    subcircuit instance has a dot in its name and is not listed."""
+    nodes, depth = set(), 0
+    for line in lines:
+        words = line.split(";")[0].split()
+        if not words or words[0][0] in "*+":
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            depth += 1
+        elif head == ".ends":
+            depth -= 1
+        elif depth == 0 and not head.startswith("."):
+            nodes.update(word.strip("[]").lower() for word in words[1:] if "=" not in word)
+    return nodes
+
+
+def nodesets(text, skip=frozenset(), cards=(".nodeset",), known=None):
     sets = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.startswith(".ic "):
@@ -72,7 +92,8 @@ def nodesets(text, skip=frozenset(), cards=(".nodeset",)):
         match = NODE.match(line.strip())
         if not match:
             raise NodesetError(f"line {number}: cannot read '{line.strip()}'")
-        if match.group(1).lower() in skip:
+        name = match.group(1).lower()
+        if name in skip or (known is not None and "." not in name and name not in known):
             continue
         value = float(match.group(2))
         if value != value or abs(value) > 1e3:
@@ -96,7 +117,7 @@ def main(arguments):
     try:
         lines = netlist(deck.read_text())
         if cards:
-            lines += nodesets(Path(arguments[1]).read_text(), driven(lines), cards)
+            lines += nodesets(Path(arguments[1]).read_text(), driven(lines), cards, top_nodes(lines))
         lines += [".end", ""]
     except (OSError, ValueError, NodesetError) as error:
         print(f"nodeset.py: {error}", file=sys.stderr)

@@ -1,6 +1,6 @@
-stability: common-mode loops of the filter nodes and the test buffer
+stability: common-mode loops of the filter nodes, the test buffer and the Gm servo
 * ==============================================================================
-* stability.sp  CMFB and test buffer loop gains from loop breaks
+* stability.sp  CMFB, test buffer and servo loop gains from loop breaks
 * ==============================================================================
 * Figures (benches/loopgain.py prints them from the records this deck writes):
 *   cmfb_pm_deg    worst phase margin over the common-mode loops of the six
@@ -8,6 +8,7 @@ stability: common-mode loops of the filter nodes and the test buffer
 *                  codes 0000, 1000 and 1111, each node with every OTA whose
 *                  outputs sit on it attached and every other loop running
 *   buffer_pm_deg  worst phase margin of the test buffer into the pad
+*   servo_pm_deg   worst phase margin of the Gm servo of the bias
 *   per loop: *_pm_deg_NODE_CODE, *_fu_mhz_NODE_CODE (unity-gain frequency)
 *   and *_t0_db_NODE_CODE (loop gain at 100 Hz); *_failed_loops counts loops
 *   with no crossing to judge.
@@ -31,7 +32,9 @@ stability: common-mode loops of the filter nodes and the test buffer
 * code, from one operating point per code. The buffer is read the same way
 * at the pad, with its mirror node x and its input pair tail s held, which
 * cuts the follower loop through the input pair and leaves the Miller loop
-* of the output stage in place.
+* of the output stage in place. The servo is read differentially at its
+* hold capacitor (sa against sb), with the steering output sc held, which is
+* the one net that every path from sa and sb back to them passes through.
 *
 * This was checked against Tian's double injection on a copy of the OTA
 * whose CMFB sense gates had pins of their own: series sources in both sense
@@ -100,6 +103,8 @@ i_oqp   0  outqp             dc 0 ac 0
 i_oqn   0  outqn             dc 0 ac 0
 i_padp  0  tout              dc 0 ac 0
 i_padn  0  tout              dc 0 ac 0
+i_holdp 0  xdut.xbias.sa     dc 0 ac 0
+i_holdn xdut.xbias.sb  0     dc 0 ac 0
 
 * OTAs with outputs on biquad node i1
 c_hgm1i   xdut.xbiquad.xgm1i.cm   0  1e-18
@@ -128,6 +133,8 @@ c_hgf3iq  xdut.xpole.xgf3iq.cm    0  1e-18
 * buffer mirror node and input pair tail
 c_hbx     xtb.x                   0  1e-18
 c_hbs     xtb.s                   0  1e-18
+* servo steering output
+c_hsc     xdut.xbias.sc           0  1e-18
 
 .control
 set num_threads = 1
@@ -139,15 +146,17 @@ set corner_vdd = "$&corner_vdd"
 * ------------------------------------------------------------------------------
 * Loop l is read at its node pair (p and n nets, one net twice for the pad)
 * with its injection sources; its held cm nets are listed by name below.
-set loop_name = ( i1 q1 bi bq oi oq pad )
-set loop_kind = ( cmfb cmfb cmfb cmfb cmfb cmfb buffer )
-set loop_pnet = ( xdut.xbiquad.i1p xdut.xbiquad.q1p xdut.bip xdut.bqp outip outqp tout )
-set loop_nnet = ( xdut.xbiquad.i1n xdut.xbiquad.q1n xdut.bin xdut.bqn outin outqn tout )
+set loop_name = ( i1 q1 bi bq oi oq pad hold )
+set loop_kind = ( cmfb cmfb cmfb cmfb cmfb cmfb buffer servo )
+set loop_pnet = ( xdut.xbiquad.i1p xdut.xbiquad.q1p xdut.bip xdut.bqp outip outqp tout xdut.xbias.sa )
+set loop_nnet = ( xdut.xbiquad.i1n xdut.xbiquad.q1n xdut.bin xdut.bqn outin outqn tout xdut.xbias.sb )
+* +1 sums the pair for a common-mode port, -1 takes its difference
+set loop_sign = ( 1 1 1 1 1 1 1 -1 )
 set held_nets = ( xdut.xbiquad.xgm1i.cm xdut.xbiquad.xgm2i.cm xdut.xbiquad.xgm4i.cm xdut.xbiquad.xgf1qi.cm )
 set held_nets = ( $held_nets xdut.xbiquad.xgm1q.cm xdut.xbiquad.xgm2q.cm xdut.xbiquad.xgm4q.cm xdut.xbiquad.xgf1iq.cm )
 set held_nets = ( $held_nets xdut.xbiquad.xgm3i.cm xdut.xbiquad.xgf2qi.cm xdut.xbiquad.xgm3q.cm xdut.xbiquad.xgf2iq.cm )
 set held_nets = ( $held_nets xdut.xpole.xgm5i.cm xdut.xpole.xgm6i.cm xdut.xpole.xgf3qi.cm )
-set held_nets = ( $held_nets xdut.xpole.xgm5q.cm xdut.xpole.xgm6q.cm xdut.xpole.xgf3iq.cm xtb.x xtb.s )
+set held_nets = ( $held_nets xdut.xpole.xgm5q.cm xdut.xpole.xgm6q.cm xdut.xpole.xgf3iq.cm xtb.x xtb.s xdut.xbias.sc )
 set sweep = ( dec 10 100 1g )
 echo "* loops of benches/stability.sp: kind name code file" > stability.loops
 
@@ -245,9 +254,10 @@ foreach c 1 2 3
   * ----------------------------------------------------------------------------
   * Two AC runs per loop: every loop closed, then this loop's cm nets held
   * ----------------------------------------------------------------------------
-  * 1 A of common-mode test current in all, so zcm is the node's common-mode
-  * impedance; the record holds Z_closed and Z_held for benches/loopgain.py.
-  foreach l 1 2 3 4 5 6 7
+  * 1 A of test current in all, common mode at a node pair and in at sa and
+  * out at sb for the servo, so zcm is the port's impedance up to a fixed
+  * scale; the record holds Z_closed and Z_held for benches/loopgain.py.
+  foreach l 1 2 3 4 5 6 7 8
     set name = $loop_name[$l]
     set pnet = $loop_pnet[$l]
     set nnet = $loop_nnet[$l]
@@ -272,6 +282,9 @@ foreach c 1 2 3
     if $l = 7
       set held = ( c_hbx c_hbs )
     end
+    if $l = 8
+      set held = ( c_hsc )
+    end
     alter i_{$name}p ac = 0.5
     alter i_{$name}n ac = 0.5
     foreach run 1 2
@@ -282,7 +295,7 @@ foreach c 1 2 3
       end
       ac $sweep
       set acplot = $curplot
-      let zcm = (v({$pnet}) + v({$nnet})) / 2
+      let zcm = (v({$pnet}) + $loop_sign[$l] * v({$nnet})) / 2
       * the operating point of this run, kept by keepopinfo, must be the one checked
       setplot previous
       let drift = abs((-i(vdd) - i(v_tsup)) * 1e6 / $supply_ua - 1)

@@ -1,9 +1,9 @@
 * ==============================================================================
 * top_norm.inc  Normal-mode transient with the code written through load
 * ==============================================================================
-* From power-up, a quadrature tone at +1.0 MHz, then its image from 36 us
-* (t0 + 21 us). The outputs are
-* resampled at 5 ns into top.txt for measure.py.
+* From power-up, a quadrature tone at +1.0 MHz, then its image from 38 us
+* (t0 + 21 us). The outputs are resampled at 5 ns into top.txt for
+* measure.py, and the last state is kept in normal.ic for the AC run.
 
 .control
 alter v_mode dc = 1
@@ -24,4 +24,5 @@ linearize v(outip) v(outin) v(outqp) v(outqn)
 let out_i = v(outip) - v(outin)
 let out_q = v(outqp) - v(outqn)
 wrdata top.txt out_i out_q
+wrnodev normal.ic
 .endc

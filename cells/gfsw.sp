@@ -6,7 +6,8 @@
 * the dummy switches put a matched load (d) on the node instead, so the node
 * capacitance is the same in both modes. The dummy PMOS gate stands in for the
 * Gf input, so it follows the input's corner, and the dummy MIM for the shunt
-* junction. The crossing wire itself is drawn or estimated at the level above.
+* junction and for the share of the Gf cell's lead capacitor that its input
+* sees (5.3 fF per Gf unit, from the modecap bench). The crossing wire itself is drawn or estimated at the level above.
 *
 * The shunts must hold the Gf input firmly. The stacked input device of the
 * Gf cell couples its output node back to its gate, so a soft shunt lets the
@@ -15,8 +16,8 @@
 * bench on the whole section); at size 8 by less than 0.1 %.
 
 .subckt gfsw ap an gp gn vcm test vdd vss n=12 gf=29
-.param dummy_base=83.7f dummy_gate=1.40u
-.param dummy_w={sqrt(dummy_base/1.5e-3)}
+.param dummy_base=83.7f dummy_unit=5.3f dummy_gate=1.40u
+.param dummy_w={sqrt((dummy_base+gf*dummy_unit)/1.5e-3)}
 
 xinv    test normal vdd vss inv
 

@@ -47,20 +47,21 @@ xcasp   outp vcn xp   vss  sg13_lv_nmos w={6u*n}  l=2u   ng={max(1,floor(n))}  ;
 xcasn   outn vcn xn   vss  sg13_lv_nmos w={6u*n}  l=2u   ng={max(1,floor(n))}
 xsinkp  xp  nb   vss  vss  sg13_lv_nmos w={1.2u*n} l=4u  ng={max(1,floor(n))}  ; 80 % of the tail
 xsinkn  xn  nb   vss  vss  sg13_lv_nmos w={1.2u*n} l=4u  ng={max(1,floor(n))}
-xtrimp  xp  cm   vss  vss  sg13_lv_nmos w={0.3u*n} l=4u  ng=1                   ; CMFB share, 20 %
-xtrimn  xn  cm   vss  vss  sg13_lv_nmos w={0.3u*n} l=4u  ng=1
+xtrimp  xp  cm   vss  vss  sg13_lv_nmos w={0.3u*n} l=4u  ng={max(1,ceil(0.3*n/7.5))} ; CMFB share, 20 %
+xtrimn  xn  cm   vss  vss  sg13_lv_nmos w={0.3u*n} l=4u  ng={max(1,ceil(0.3*n/7.5))}
 
 * ------------------------------------------------------------------------------
 * Common-mode feedback
 * ------------------------------------------------------------------------------
 * Two gate-sensing pairs leave the outputs unloaded. Their vcm halves feed the
-* diode, so a rising output pulls more sink current.
-xcmtp   tp  pb   vdd  vdd  sg13_lv_pmos w={0.6u*n} l=2u   ng=1                   ; 20 % of the tail each
-xcmtn   tn  pb   vdd  vdd  sg13_lv_pmos w={0.6u*n} l=2u   ng=1
-xcmpo   vss  outp tp  tp   sg13_lv_pmos w={0.3u*n} l=2u   ng=1                   ; same density as the input pair
-xcmpr   cm   vcm  tp  tp   sg13_lv_pmos w={0.3u*n} l=2u   ng=1
-xcmno   vss  outn tn  tn   sg13_lv_pmos w={0.3u*n} l=2u   ng=1
-xcmnr   cm   vcm  tn  tn   sg13_lv_pmos w={0.3u*n} l=2u   ng=1
-xcmd    cm   cm   vss vss  sg13_lv_nmos w={0.3u*n} l=4u   ng=1                   ; mirrors 1:1 into each trim sink
+* diode, so a rising output pulls more sink current. Fingers are at most 7.5
+* um wide, within the kit's model range and as the layout draws them.
+xcmtp   tp  pb   vdd  vdd  sg13_lv_pmos w={0.6u*n} l=2u   ng={max(1,ceil(0.6*n/7.5))} ; 20 % of the tail each
+xcmtn   tn  pb   vdd  vdd  sg13_lv_pmos w={0.6u*n} l=2u   ng={max(1,ceil(0.6*n/7.5))}
+xcmpo   vss  outp tp  tp   sg13_lv_pmos w={0.3u*n} l=2u   ng={max(1,ceil(0.3*n/7.5))} ; same density as the input pair
+xcmpr   cm   vcm  tp  tp   sg13_lv_pmos w={0.3u*n} l=2u   ng={max(1,ceil(0.3*n/7.5))}
+xcmno   vss  outn tn  tn   sg13_lv_pmos w={0.3u*n} l=2u   ng={max(1,ceil(0.3*n/7.5))}
+xcmnr   cm   vcm  tn  tn   sg13_lv_pmos w={0.3u*n} l=2u   ng={max(1,ceil(0.3*n/7.5))}
+xcmd    cm   cm   vss vss  sg13_lv_nmos w={0.3u*n} l=4u   ng={max(1,ceil(0.3*n/7.5))} ; mirrors 1:1 into each trim sink
 
 .ends ota

@@ -71,6 +71,7 @@ def figures(output):
 
 
 BUFFER = ("buffer", "pad", "1000", two_poles(300, 2e4, 1.5e7))
+SERVO = ("servo", "hold", "1000", two_poles(100, 2e3, 5e5))
 
 
 # ------------------------------------------------------------------------------
@@ -121,7 +122,7 @@ def test_unwrapped_phase_starts_in_its_window():
 # Loops that cannot be judged fail
 # ------------------------------------------------------------------------------
 def test_loop_below_0_db_is_not_held_and_fails(tmp_path, capsys):
-    path = manifest(tmp_path, [("cmfb", "bi", "1111", two_poles(0.5, 1e5, 1e7)), BUFFER])
+    path = manifest(tmp_path, [("cmfb", "bi", "1111", two_poles(0.5, 1e5, 1e7)), BUFFER, SERVO])
     assert loopgain.main([str(path)]) == 0
     output = capsys.readouterr().out
     values = figures(output)
@@ -153,13 +154,17 @@ def test_loop_above_0_db_at_the_last_point_fails(tmp_path):
 def test_worst_margin_in_either_order(tmp_path, capsys, order):
     good = ("cmfb", "oi", "1000", two_poles(30, 1e5, 3e7))
     poor = ("cmfb", "bi", "1111", two_poles(30, 1e5, 2e6))
-    loops = [good, poor][::order] + [BUFFER]
+    slow = ("servo", "hold", "0000", two_poles(100, 2e3, 5e5))
+    fast = ("servo", "hold", "1111", two_poles(100, 2e3, 5e6))
+    loops = [good, poor][::order] + [BUFFER] + [slow, fast][::order]
     assert loopgain.main([str(manifest(tmp_path, loops))]) == 0
     values = figures(capsys.readouterr().out)
     assert values["cmfb_pm_deg"] == pytest.approx(values["cmfb_pm_deg_bi_1111"])
     assert values["cmfb_pm_deg"] < values["cmfb_pm_deg_oi_1000"]
     assert values["cmfb_failed_loops"] == 0
     assert values["buffer_pm_deg"] == pytest.approx(values["buffer_pm_deg_pad_1000"])
+    assert values["servo_pm_deg"] == pytest.approx(values["servo_pm_deg_hold_0000"])
+    assert values["servo_pm_deg"] < values["servo_pm_deg_hold_1111"] - 10
 
 
 # ------------------------------------------------------------------------------
@@ -178,7 +183,7 @@ def test_missing_manifest_fails(tmp_path, capsys):
 
 
 def test_missing_record_fails(tmp_path, capsys):
-    path = manifest(tmp_path, [("cmfb", "i1", "1000", two_poles(30, 1e5, 8e6)), BUFFER])
+    path = manifest(tmp_path, [("cmfb", "i1", "1000", two_poles(30, 1e5, 8e6)), BUFFER, SERVO])
     (tmp_path / "stability_i1_1000.txt").unlink()
     assert "cannot read" in run_fails(path, capsys)
 
@@ -190,14 +195,14 @@ def test_missing_record_fails(tmp_path, capsys):
     ("1e6 1 2 2e6 3 4", "frequency columns differ"),
 ])
 def test_garbled_record_fails(tmp_path, capsys, line, message):
-    path = manifest(tmp_path, [("cmfb", "i1", "1000", two_poles(30, 1e5, 8e6)), BUFFER])
+    path = manifest(tmp_path, [("cmfb", "i1", "1000", two_poles(30, 1e5, 8e6)), BUFFER, SERVO])
     record_path = tmp_path / "stability_i1_1000.txt"
     record_path.write_text(record_path.read_text() + line + "\n")
     assert message in run_fails(path, capsys)
 
 
 def test_short_record_fails(tmp_path, capsys):
-    path = manifest(tmp_path, [("cmfb", "i1", "1000", two_poles(30, 1e5, 8e6)), BUFFER])
+    path = manifest(tmp_path, [("cmfb", "i1", "1000", two_poles(30, 1e5, 8e6)), BUFFER, SERVO])
     record_path = tmp_path / "stability_i1_1000.txt"
     record_path.write_text("\n".join(record_path.read_text().splitlines()[:3]) + "\n")
     assert "only 3 frequencies" in run_fails(path, capsys)
@@ -209,24 +214,29 @@ def test_short_record_fails(tmp_path, capsys):
     ("cmfb i1 1000 stability_i1_1000.txt", "given twice"),
 ])
 def test_garbled_manifest_fails(tmp_path, capsys, extra, message):
-    path = manifest(tmp_path, [("cmfb", "i1", "1000", two_poles(30, 1e5, 8e6)), BUFFER])
+    path = manifest(tmp_path, [("cmfb", "i1", "1000", two_poles(30, 1e5, 8e6)), BUFFER, SERVO])
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:-1] + [extra, "done"]) + "\n")
     assert message in run_fails(path, capsys)
 
 
 def test_deck_stopped_early_prints_no_figure(tmp_path, capsys):
-    path = manifest(tmp_path, [("cmfb", "i1", "1000", two_poles(30, 1e5, 8e6)), BUFFER])
+    path = manifest(tmp_path, [("cmfb", "i1", "1000", two_poles(30, 1e5, 8e6)), BUFFER, SERVO])
     path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
     assert "no 'done' line" in run_fails(path, capsys)
 
 
 def test_line_after_done_fails(tmp_path, capsys):
-    path = manifest(tmp_path, [("cmfb", "i1", "1000", two_poles(30, 1e5, 8e6)), BUFFER])
+    path = manifest(tmp_path, [("cmfb", "i1", "1000", two_poles(30, 1e5, 8e6)), BUFFER, SERVO])
     path.write_text(path.read_text() + "cmfb q1 1000 stability_i1_1000.txt\n")
     assert "after 'done'" in run_fails(path, capsys)
 
 
+def test_manifest_without_a_servo_loop_fails(tmp_path, capsys):
+    path = manifest(tmp_path, [("cmfb", "i1", "1000", two_poles(30, 1e5, 8e6)), BUFFER])
+    assert "no servo loop" in run_fails(path, capsys)
+
+
 def test_manifest_without_a_buffer_loop_fails(tmp_path, capsys):
-    path = manifest(tmp_path, [("cmfb", "i1", "1000", two_poles(30, 1e5, 8e6))])
+    path = manifest(tmp_path, [("cmfb", "i1", "1000", two_poles(30, 1e5, 8e6)), SERVO])
     assert "no buffer loop" in run_fails(path, capsys)

@@ -99,3 +99,11 @@ def test_bare_deck_takes_no_nodes_file(tmp_path):
     deck = tmp_path / "run.sp"
     deck.write_text(DECK)
     assert nodeset.main(["--bare", str(deck), str(tmp_path / "nodes"), str(tmp_path / "out")]) == 2
+
+
+def test_node_that_the_deck_lacks_gets_no_card(tmp_path):
+    code, out = reload(tmp_path, NODES + ".ic v(w_step) = 0.025\n", "--both")
+    text = out.read_text()
+    assert code == 0
+    assert "w_step" not in text
+    assert ".nodeset v(x1.n2) = 0.0451" in text and ".ic v(n1) = 0.612" in text
