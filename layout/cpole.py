@@ -22,8 +22,8 @@ if "pcell_out" not in globals():
 # Unit OTA: widths are per unit of n, and ng "n" is max(1, floor(n)). The body
 # column names the well or ring that the device is drawn in.
 #          name      type drain   gate    source body   w/n   l     ng
-OTA_MOS = [("xtailp", "p", "sp",   "pb",   "vdd", "vdd", 2.0,  2.0,  "n"),
-           ("xtailn", "p", "sn",   "pb",   "vdd", "vdd", 2.0,  2.0,  "n"),
+OTA_MOS = [("xtailp", "p", "sp",   "pb",   "vdd", "vdd", 3.0,  2.0,  "n"),
+           ("xtailn", "p", "sn",   "pb",   "vdd", "vdd", 3.0,  2.0,  "n"),
            ("xinp",   "p", "dn",   "inp",  "sp",  "sp",  1.5,  1.0,  "n"),
            ("xinn",   "p", "dp",   "inn",  "sn",  "sn",  1.5,  1.0,  "n"),
            ("xcpn",   "p", "outn", "inp",  "dn",  "sp",  9.0,  0.5,  "n"),
@@ -34,16 +34,16 @@ OTA_MOS = [("xtailp", "p", "sp",   "pb",   "vdd", "vdd", 2.0,  2.0,  "n"),
            ("xsinkn", "n", "xn",   "nb",   "vss", "vss", 1.2,  4.0,  "n"),
            ("xtrimp", "n", "xp",   "cm",   "vss", "vss", 0.3,  4.0,  1),
            ("xtrimn", "n", "xn",   "cm",   "vss", "vss", 0.3,  4.0,  1),
-           ("xcmtp",  "p", "tp",   "pb",   "vdd", "vdd", 0.4,  2.0,  1),
-           ("xcmtn",  "p", "tn",   "pb",   "vdd", "vdd", 0.4,  2.0,  1),
+           ("xcmtp",  "p", "tp",   "pb",   "vdd", "vdd", 0.6,  2.0,  1),
+           ("xcmtn",  "p", "tn",   "pb",   "vdd", "vdd", 0.6,  2.0,  1),
            ("xcmpo",  "p", "vss",  "outp", "tp",  "tp",  0.3,  2.0,  1),
            ("xcmpr",  "p", "cm",   "vcm",  "tp",  "tp",  0.3,  2.0,  1),
            ("xcmno",  "p", "vss",  "outn", "tn",  "tn",  0.3,  2.0,  1),
            ("xcmnr",  "p", "cm",   "vcm",  "tn",  "tn",  0.3,  2.0,  1),
            ("xcmd",   "n", "cm",   "cm",   "vss", "vss", 0.3,  4.0,  1)]
 DEG_W      = 1.0            # rppd sp-sn, l = DEG_L_N / n
-DEG_L_N    = 730.0
-LEAD_F_N   = 20.0           # cap_cmim sp-sn per unit of n
+DEG_L_N    = 365.0
+LEAD_F_N   = 70.0           # cap_cmim sp-sn per unit of n
 CMIM_F_UM2 = 1.5            # the schematic's MIM density
 
 # Switch cell: tgate of size n (both devices w = TGATE_W_N * n, ng = floor(n/2)),
@@ -53,7 +53,7 @@ TGATE_W_N  = 2.0
 SHUNT_N    = 8
 TGATE_L    = 0.13
 INV        = {"p": (0.6, 0.2), "n": (0.3, 0.2)}
-DUMMY_F    = 83.7
+DUMMY_F    = (83.7, 5.3)  # fF, and fF per unit of gf
 DUMMY_W_GF = 1.40
 DUMMY_L    = 1.0
 
@@ -540,7 +540,7 @@ def gfsw(n, gf):
     block = Block("cpole_gfsw", GFSW_NETS, groups)
     for group in groups:
         block.group(*group)
-    side = snap(math.sqrt(DUMMY_F / CMIM_F_UM2))
+    side = snap(math.sqrt((DUMMY_F[0] + gf * DUMMY_F[1]) / CMIM_F_UM2))
     height = block.y + GROUP_GAP
     for k, net in enumerate(("dp", "dn")):
         block.plate(height * (k + 1) / 3, side, net, "vss")
