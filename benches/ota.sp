@@ -8,7 +8,9 @@ ota: unit OTA transconductance, output resistance and excess phase
 .param nsize=10
 * nsize is repeated as 10 in the control block
 
-vdd     vdd  0    {vdd}
+v_sup   vsup 0    dc {vdd}
+v_ramp  vdd  vsup dc 0 pwl(0 0 1 0)
+.csparam corner_vdd = {vdd}
 ven     en   0    {vdd}
 vt3     t3   0    {vdd}
 vt2     t2   0    0
@@ -28,6 +30,36 @@ von     outn on   dc 0 ac 0
 xdut    inp2 inn2 outp outn vcm pb nb vcn vdd 0 ota n={nsize}
 
 .control
+* The state comes from a supply ramp, as at power-up, and is reloaded as
+* nodesets, because the servo bias has no operating point from gmin or
+* source stepping at ss_cold. The state and the operating point are checked
+* before any figure is read.
+let supply_step = 0 - $&corner_vdd
+alter @v_ramp[pwl] = [ 0 $&supply_step 1e-6 0 ]
+save v_sup#branch vcm
+tran 20n 30e-6 0 50n uic
+let last = length(time) - 1
+let supply_ua = -i(v_sup)[last] * 1e6
+let drift = abs(i(v_sup)[last] - i(v_sup)[last - 20]) / abs(i(v_sup)[last])
+let healthy = (supply_ua gt 20) * (supply_ua lt 500) * (v(vcm)[last] gt 0.25) * (drift lt 0.01)
+if healthy ne 1
+  echo "ota: no settled state (supply $&supply_ua uA, drift $&drift), no figures"
+  quit
+end
+wrnodev state.ic
+shell python3 \$ROOT/benches/nodeset.py --both run.sp state.ic state.sp
+source state.sp
+option reltol=1e-3
+op
+let supply_ua = -i(v_sup) * 1e6
+let nodes = v(vcm) + v(pb) + v(nb) + v(vcn) + v(xdut.sp) + v(xdut.sn)
+let healthy = (supply_ua gt 20) * (supply_ua lt 500) * (v(vcm) gt 0.25) * (abs(nodes) lt 100)
+if healthy ne 1
+  echo "ota: operating point out of its band (supply $&supply_ua uA), no figures"
+  quit
+end
+echo "ota: supply $&supply_ua uA, vcm $&v(vcm) V"
+* each AC run repeats the operating point just checked
 ac lin 1 1e6 1e6
 let gm = i(vop)
 let gm_us = mag(gm)/10*1e6

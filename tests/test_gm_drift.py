@@ -11,10 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import gm_drift  # noqa: E402
 
 
-def log(values, done=True):
+def log(values, done=True, plots=None):
     lines = ["Circuit: * gm drift"]
-    for (temp, supply), value in values.items():
-        lines.append(f"point {temp} {supply} {value}")
+    for number, ((temp, supply), value) in enumerate(values.items()):
+        plot = (plots or {}).get((temp, supply), f"ac{number + 1}")
+        lines.append(f"point {temp} {supply} {value} {plot}")
     if done:
         lines.append("done")
     return "\n".join(lines)
@@ -45,6 +46,16 @@ def test_gap_stays_a_gap():
     values[(-40, 1.08)] = "nan"
     change = gm_drift.relative(gm_drift.parse(log(values)))
     assert change[(-40.0, 1.08)] is None
+
+
+def test_failed_ac_is_a_gap():
+    # ngspice leaves the op plot current when an AC run fails; its i(vop)
+    # reads as a Gm near zero, which must not print as a drift of -99.9 %
+    values = grid()
+    values[(85, 1.08)] = 1e-6
+    change = gm_drift.relative(gm_drift.parse(log(values, plots={(85, 1.08): "op3"})))
+    assert change[(85.0, 1.08)] is None
+    assert change[(85.0, 1.2)] == pytest.approx(-2.0)
 
 
 def test_missing_point_fails():

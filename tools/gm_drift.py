@@ -8,7 +8,9 @@ for each process and code, relative to its value at 27 C and 1.2 V.
 One ngspice run per process and code takes the operating point at 27 C and
 1.2 V, reloads the deck with nodesets from it, and reads every other point
 by Newton from those nodesets.  A point whose supply current or vcm is out of
-band, or whose Gm is not a number, is printed as a gap."""
+band, whose Gm is not a number, or whose AC run failed (ngspice then leaves
+the operating point's plot current, so each point names the plot it was read
+from) is printed as a gap."""
 
 import argparse
 import os
@@ -25,7 +27,7 @@ CODES = (0, 8, 15)
 TEMPS = (-40, 27, 85)
 SUPPLIES = (1.08, 1.2, 1.32)
 CELLS = ("inv", "tgate", "ota", "bias")
-POINT = re.compile(r"^point (\S+) (\S+) (\S+)$")
+POINT = re.compile(r"^point (\S+) (\S+) (\S+) (\S+)$")
 
 
 class DriftError(Exception):
@@ -50,9 +52,9 @@ let healthy = (supply_ua gt 20) * (supply_ua lt 500) * (v(vcm) gt 0.25)
 if healthy eq 1
   ac lin 1 1e6 1e6
   let gm_us = mag(i(vop)) / 10 * 1e6
-  echo "point {temp} {supply} $&gm_us"
+  echo "point {temp} {supply} $&gm_us $curplot"
 else
-  echo "point {temp} {supply} nan"
+  echo "point {temp} {supply} nan none"
 end""")
     body = "\n".join(points)
     return f"""* gm drift {process} code {code}
@@ -95,11 +97,14 @@ def parse(text):
         match = POINT.match(line.strip())
         if not match:
             continue
-        temp, supply, value = match.groups()
+        temp, supply, value, plot = match.groups()
         try:
-            points[(float(temp), float(supply))] = float(value)
+            gm = float(value)
+            key = (float(temp), float(supply))
         except ValueError as error:
             raise DriftError(f"unreadable point: {line.strip()}") from error
+        # a failed AC run leaves the op plot current, whose i(vop) is no Gm
+        points[key] = gm if plot.startswith("ac") else float("nan")
     expected = {(float(t), float(v)) for t in TEMPS for v in SUPPLIES}
     if set(points) != expected:
         raise DriftError(f"{len(expected - set(points))} points missing")
