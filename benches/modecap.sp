@@ -11,6 +11,7 @@ modecap: integrator node capacitance in normal and test mode
 * signoff/cpole.toml reads it on the extraction. Its Q nodes and all inputs
 * sit at vcm, so no Gm cell turns the drive into a current that changes with
 * the mode. The biquad node is read on one Gf input pair and its switches.
+* The bias runs at the trim code of parameter code (1000 unless set).
 
 * Leaf cells, for a configuration that does not list them
 .include cells/inv.sp
@@ -20,10 +21,16 @@ modecap: integrator node capacitance in normal and test mode
 .include cells/gfsw.sp
 .include cells/cpole.sp
 
+.param code=8
+
 v_sup   vsup  0     dc {vdd}
 v_ramp  vdd   vsup  dc 0 pwl(0 0 1 0)
 .csparam corner_vdd = {vdd}
-xbias   vdd 0 0 0 vdd pb nb vcn vcm vdd 0 bias
+b_t3    t3    0     v=v(vdd)*floor(code/8)
+b_t2    t2    0     v=v(vdd)*(floor(code/4)-2*floor(code/8))
+b_t1    t1    0     v=v(vdd)*(floor(code/2)-2*floor(code/4))
+b_t0    t0    0     v=v(vdd)*(code-2*floor(code/2))
+xbias   vdd t0 t1 t2 t3 pb nb vcn vcm vdd 0 bias
 v_mode  c_mode 0    dc 0
 b_mode  test  0     v=v(vdd)*v(c_mode)
 

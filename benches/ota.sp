@@ -2,20 +2,22 @@ ota: unit OTA transconductance, output resistance and excess phase
 * ==============================================================================
 * ota.sp  Unit OTA Gm, Gm*Rout and excess phase
 * ==============================================================================
-* A size-10 OTA on the real bias at code 1000, outputs held at vcm by the
-* bench, so the short-circuit Gm and the output conductance are read apart.
+* A size-10 OTA on the real bias at the trim code of parameter code (1000
+* unless set), outputs held at vcm by the bench, so the short-circuit Gm and
+* the output conductance are read apart.
 
 .param nsize=10
 * nsize is repeated as 10 in the control block
+.param code=8
 
 v_sup   vsup 0    dc {vdd}
 v_ramp  vdd  vsup dc 0 pwl(0 0 1 0)
 .csparam corner_vdd = {vdd}
 ven     en   0    {vdd}
-vt3     t3   0    {vdd}
-vt2     t2   0    0
-vt1     t1   0    0
-vt0     t0   0    0
+vt3     t3   0    {vdd*floor(code/8)}
+vt2     t2   0    {vdd*(floor(code/4)-2*floor(code/8))}
+vt1     t1   0    {vdd*(floor(code/2)-2*floor(code/4))}
+vt0     t0   0    {vdd*(code-2*floor(code/2))}
 xbias   en t0 t1 t2 t3 pb nb vcn vcm vdd 0 bias
 
 * inputs and outputs follow vcm through the bench only

@@ -4,14 +4,16 @@ startup: bias settling after fast and slow supply ramps and an en edge
 * ==============================================================================
 * Three transients from zero with uic: a 1 us supply ramp, a 100 us supply
 * ramp, and en rising at 20 us with the supply already up. The bias current is
-* read as the supply current of the whole filter in normal mode at code 1000,
-* since every branch of it is a copy of the bias lines. settle_us is the last
-* time the current is more than 5 % from its final value, counted from the end
-* of the ramp or from the en edge; the worst of the three is printed.
+* read as the supply current of the whole filter in normal mode at the trim
+* code of parameter code (1000 unless set), since every branch of it is a copy
+* of the bias lines. settle_us is the last time the current is more than 5 %
+* from its final value, counted from the end of the ramp or from the en edge;
+* the worst of the three is printed.
 
 .include benches/dut.inc
 
 .param tramp=1u ten=20u en0=1
+.param code=8
 
 * ------------------------------------------------------------------------------
 * Supply and pins
@@ -20,10 +22,14 @@ v_sup   vdd      0  pwl(0 0 {tramp} {vdd})
 * en0 = 1 ties en to the supply; en0 = 0 holds it low until ten.
 v_cen   c_en     0  pwl(0 {en0} {ten} {en0} {ten+10n} 1)
 b_en    en       0  v=v(vdd)*v(c_en)
-b_t3    t3       0  v=v(vdd)
-r_t2    t2       0  10k
-r_t1    t1       0  10k
-r_t0    t0       0  10k
+* t3 is driven and t2 to t0 go through 10k, each to its bit of code.
+b_t3    t3       0  v=v(vdd)*floor(code/8)
+r_t2    t2    l_t2  10k
+r_t1    t1    l_t1  10k
+r_t0    t0    l_t0  10k
+b_t2    l_t2     0  v=v(vdd)*(floor(code/4)-2*floor(code/8))
+b_t1    l_t1     0  v=v(vdd)*(floor(code/2)-2*floor(code/4))
+b_t0    l_t0     0  v=v(vdd)*(code-2*floor(code/2))
 r_test  test     0  10k
 r_sel1  sel1     0  10k
 r_sel0  sel0     0  10k

@@ -18,43 +18,89 @@
 * 1e-4 it wanders off even from the exact state. The run stops without
 * figures on a nan, a dead or runaway supply current, a state that has not
 * settled, or a ratio that is no tester reading.
+*
+* trim_force from 0 to 15 holds that code at the corner and skips the search.
+* The corner state then comes from the same power-up transient and passes the
+* same checks as after a search.
+
+.param trim_force=-1
+.csparam trim_force = {trim_force}
 
 .control
 set trim_vdd = "$&trim_vdd"
 set trim_temp = "$&trim_temp"
 set corner_vdd = "$&corner_vdd"
+set trim_force = "$&trim_force"
 
 * the deck's own temperature is the corner's
 tran 1n 2n 0 1n uic
 let corner_temp = v(p_temp)[0]
 set corner_temp = "$&corner_temp"
 
-* ------------------------------------------------------------------------------
-* Trim conditions, test mode, code 1000
-* ------------------------------------------------------------------------------
-set state_test = 1
-set state_t3 = 1
-set state_t2 = 0
-set state_t1 = 0
-set state_t0 = 0
-set state_vdd = $trim_vdd
-set trim_code = 0
-option temp = $trim_temp
-alter v_csup dc = $trim_vdd
-alter v_ctest dc = 1
-alter v_cs1 dc = 0
-alter v_cs0 dc = 0
+let force_code = $trim_force
+let force_valid = (force_code eq -1) + (force_code ge 0) * (force_code le 15) * (force_code eq floor(force_code))
+if force_valid ne 1
+  echo "trim: trim_force $trim_force is no code, no figures"
+  quit
+end
 
-* The first state comes from a supply ramp, as at power-up, because gmin
-* stepping fails at ss with the servo and the transient fallback does not
-* always recover.
-let supply_step = 0 - $trim_vdd
-alter @v_cramp[pwl] = [ 0 $&supply_step 1e-6 0 ]
-save vdd#branch vcm outip outin outqp outqn
-tran 20n 30e-6 0 50n uic
-set state_from = "supply ramp"
+set trim_bits = ( 3 2 1 0 -1 )
+if force_code lt 0
+  * ----------------------------------------------------------------------------
+  * Trim conditions, test mode, code 1000
+  * ----------------------------------------------------------------------------
+  set state_test = 1
+  set state_t3 = 1
+  set state_t2 = 0
+  set state_t1 = 0
+  set state_t0 = 0
+  set state_vdd = $trim_vdd
+  set trim_code = 0
+  option temp = $trim_temp
+  alter v_csup dc = $trim_vdd
+  alter v_ctest dc = 1
+  alter v_cs1 dc = 0
+  alter v_cs0 dc = 0
 
-foreach bit 3 2 1 0 -1
+  * The first state comes from a supply ramp, as at power-up, because gmin
+  * stepping fails at ss with the servo and the transient fallback does not
+  * always recover.
+  let supply_step = 0 - $trim_vdd
+  alter @v_cramp[pwl] = [ 0 $&supply_step 1e-6 0 ]
+  save vdd#branch vcm outip outin outqp outqn
+  tran 20n 30e-6 0 50n uic
+  set state_from = "supply ramp"
+else
+  * ----------------------------------------------------------------------------
+  * Held code, normal mode at the corner
+  * ----------------------------------------------------------------------------
+  let code_left = force_code
+  foreach bit 3 2 1 0
+    let code_bit = floor(code_left / 2^$bit)
+    let code_left = code_left - code_bit * 2^$bit
+    set state_t$bit = "$&code_bit"
+  end
+  set state_test = 0
+  set state_vdd = $corner_vdd
+  set trim_code = "$&force_code"
+  set trim_bits = ( -1 )
+  set state_from = "power-up at the corner, code $state_t3$state_t2$state_t1$state_t0 held"
+  option temp = $corner_temp
+  alter v_csup dc = $corner_vdd
+  alter v_ctest dc = 0
+  alter v_cs1 dc = 0
+  alter v_cs0 dc = 0
+  alter v_ct3 dc = $state_t3
+  alter v_ct2 dc = $state_t2
+  alter v_ct1 dc = $state_t1
+  alter v_ct0 dc = $state_t0
+  let supply_step = 0 - $corner_vdd
+  alter @v_cramp[pwl] = [ 0 $&supply_step 1e-6 0 ]
+  save vdd#branch vcm outip outin outqp outqn
+  tran 20n 30e-6 0 50n uic
+end
+
+foreach bit $trim_bits
   * ----------------------------------------------------------------------------
   * Check the settled state and reload from it
   * ----------------------------------------------------------------------------

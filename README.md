@@ -184,6 +184,7 @@ extracted figures of the ac bench are in the Results table.
     make layout      # the pole section's GDS, build/gds/cpole.gds
     make layout-png  # doc/cpole_layout.png from that GDS
     make test        # what CI runs: build of trim_fsm and layout, pytest, both signoff runs, the pending list
+    make crossings   # shortest bench of each block at the crossed corners, writes doc/crossings.rst (not in CI)
 
 Required tools: ngspice with d_cosim (ivlng.so), Icarus Verilog, KLayout,
 Python 3 with pytest and gdstk, the ihp-sg13g2 kit under $PDK_ROOT, and
@@ -198,5 +199,6 @@ layout/ the pole section's layout script, tools/gmid.py the gm/ID tables
 (`make gmid`, build output), tools/layout_png.py the layout picture,
 tools/wireloads.py the wiring of the pole section, tools/gm_drift.py the Gm
 drift table, signoff/
-the locked limits and the two configurations, tests/ pytest and test cases,
-doc/ the design review table, the failure notes and the layout picture.
+the locked limits, the two sign-off configurations and that of the crossings, tests/ pytest and test cases,
+doc/ the design review table, the failure notes, the corner crossings and
+the layout picture.
