@@ -479,7 +479,7 @@ def page(records, root=ROOT):
             record = records[run_name(crossing, bench)]
             total += record["cpu_s"]
             at = " ".join(word for word in record["command"].split() if "=" in word)
-            status = results[run_name(crossing, bench)].status
+            status = results[run_name(crossing, bench)].status.replace("ok", "figures")
             run_rows.append((run_name(crossing, bench), record["command"].split()[2] if record["command"] else "",
                              crossing.corner, at, f"{record['cpu_s']:.0f}", status))
     dates = sorted({record["date"] for record in records.values()})
@@ -526,7 +526,7 @@ def page(records, root=ROOT):
             f"{' and '.join(views) or 'unknown'} view of the cells, which carries the drawn "
             f"wiring of the pole section (cells/cpole_wires.sp). The runs used {total:.0f} s of "
             f"processor time in all.",
-            table(("Run", "Configuration", "Corner", "Settings", "CPU (s)", "Result"), run_rows)]),
+            table(("Run", "Configuration", "Corner", "Settings", "CPU (s)", "Outcome"), run_rows)]),
     ]
     parts = []
     for title, underline, blocks in sections:
