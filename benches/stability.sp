@@ -4,8 +4,9 @@ stability: common-mode loops of the filter nodes, the test buffer and the Gm ser
 * ==============================================================================
 * Figures (benches/loopgain.py prints them from the records this deck writes):
 *   cmfb_pm_deg    worst phase margin over the common-mode loops of the six
-*                  filter nodes (biquad i1, q1, bi, bq and pole oi, oq) at
-*                  codes 0000, 1000 and 1111, each node with every OTA whose
+*                  filter nodes (biquad i1, q1, bi, bq and pole oi, oq) and
+*                  of the servo's replica outputs (rep, sa and sb) at codes
+*                  0000, 1000 and 1111, each node with every OTA whose
 *                  outputs sit on it attached and every other loop running
 *   buffer_pm_deg  worst phase margin of the test buffer into the pad
 *   servo_pm_deg   worst phase margin of the Gm servo of the bias
@@ -35,6 +36,10 @@ stability: common-mode loops of the filter nodes, the test buffer and the Gm ser
 * of the output stage in place. The servo is read differentially at its
 * hold capacitor (sa against sb), with the steering output sc held, which is
 * the one net that every path from sa and sb back to them passes through.
+* The replica's output common mode (rep) is read at sa and sb with its own
+* cm net and sc held together. Its CMFB alone leaves a loop through sc and
+* pb that resonates near 80 kHz in Z_held, so the phase of T is ambiguous
+* there, and held together the two loops read as one plain loop.
 *
 * This was checked against Tian's double injection on a copy of the OTA
 * whose CMFB sense gates had pins of their own: series sources in both sense
@@ -105,6 +110,8 @@ i_padp  0  tout              dc 0 ac 0
 i_padn  0  tout              dc 0 ac 0
 i_holdp 0  xdut.xbias.sa     dc 0 ac 0
 i_holdn xdut.xbias.sb  0     dc 0 ac 0
+i_repp  0  xdut.xbias.sa     dc 0 ac 0
+i_repn  0  xdut.xbias.sb     dc 0 ac 0
 
 * OTAs with outputs on biquad node i1
 c_hgm1i   xdut.xbiquad.xgm1i.cm   0  1e-18
@@ -135,6 +142,8 @@ c_hbx     xtb.x                   0  1e-18
 c_hbs     xtb.s                   0  1e-18
 * servo steering output
 c_hsc     xdut.xbias.sc           0  1e-18
+* replica OTA of the servo, outputs sa and sb
+c_hrep    xdut.xbias.xrep.cm      0  1e-18
 
 .control
 set num_threads = 1
@@ -146,17 +155,18 @@ set corner_vdd = "$&corner_vdd"
 * ------------------------------------------------------------------------------
 * Loop l is read at its node pair (p and n nets, one net twice for the pad)
 * with its injection sources; its held cm nets are listed by name below.
-set loop_name = ( i1 q1 bi bq oi oq pad hold )
-set loop_kind = ( cmfb cmfb cmfb cmfb cmfb cmfb buffer servo )
-set loop_pnet = ( xdut.xbiquad.i1p xdut.xbiquad.q1p xdut.bip xdut.bqp outip outqp tout xdut.xbias.sa )
-set loop_nnet = ( xdut.xbiquad.i1n xdut.xbiquad.q1n xdut.bin xdut.bqn outin outqn tout xdut.xbias.sb )
+set loop_name = ( i1 q1 bi bq oi oq pad hold rep )
+set loop_kind = ( cmfb cmfb cmfb cmfb cmfb cmfb buffer servo cmfb )
+set loop_pnet = ( xdut.xbiquad.i1p xdut.xbiquad.q1p xdut.bip xdut.bqp outip outqp tout xdut.xbias.sa xdut.xbias.sa )
+set loop_nnet = ( xdut.xbiquad.i1n xdut.xbiquad.q1n xdut.bin xdut.bqn outin outqn tout xdut.xbias.sb xdut.xbias.sb )
 * +1 sums the pair for a common-mode port, -1 takes its difference
-set loop_sign = ( 1 1 1 1 1 1 1 -1 )
+set loop_sign = ( 1 1 1 1 1 1 1 -1 1 )
 set held_nets = ( xdut.xbiquad.xgm1i.cm xdut.xbiquad.xgm2i.cm xdut.xbiquad.xgm4i.cm xdut.xbiquad.xgf1qi.cm )
 set held_nets = ( $held_nets xdut.xbiquad.xgm1q.cm xdut.xbiquad.xgm2q.cm xdut.xbiquad.xgm4q.cm xdut.xbiquad.xgf1iq.cm )
 set held_nets = ( $held_nets xdut.xbiquad.xgm3i.cm xdut.xbiquad.xgf2qi.cm xdut.xbiquad.xgm3q.cm xdut.xbiquad.xgf2iq.cm )
 set held_nets = ( $held_nets xdut.xpole.xgm5i.cm xdut.xpole.xgm6i.cm xdut.xpole.xgf3qi.cm )
 set held_nets = ( $held_nets xdut.xpole.xgm5q.cm xdut.xpole.xgm6q.cm xdut.xpole.xgf3iq.cm xtb.x xtb.s xdut.xbias.sc )
+set held_nets = ( $held_nets xdut.xbias.xrep.cm )
 set sweep = ( dec 10 100 1g )
 echo "* loops of benches/stability.sp: kind name code file" > stability.loops
 
@@ -257,7 +267,7 @@ foreach c 1 2 3
   * 1 A of test current in all, common mode at a node pair and in at sa and
   * out at sb for the servo, so zcm is the port's impedance up to a fixed
   * scale; the record holds Z_closed and Z_held for benches/loopgain.py.
-  foreach l 1 2 3 4 5 6 7 8
+  foreach l 1 2 3 4 5 6 7 8 9
     set name = $loop_name[$l]
     set pnet = $loop_pnet[$l]
     set nnet = $loop_nnet[$l]
@@ -284,6 +294,9 @@ foreach c 1 2 3
     end
     if $l = 8
       set held = ( c_hsc )
+    end
+    if $l = 9
+      set held = ( c_hrep c_hsc )
     end
     alter i_{$name}p ac = 0.5
     alter i_{$name}n ac = 0.5

@@ -18,7 +18,15 @@ startup: bias settling after fast and slow supply ramps and an en edge
 * ------------------------------------------------------------------------------
 * Supply and pins
 * ------------------------------------------------------------------------------
-v_sup   vdd      0  pwl(0 0 {tramp} {vdd})
+* The ramp has a breakpoint every 5 %, which bounds the time step while the
+* devices come out of weak inversion. At 100 ns a step over the fast ramp
+* failed with slow devices and fast passives at -40 C.
+v_sup   vdd      0  pwl(0 0
++       {tramp*0.05} {vdd*0.05} {tramp*0.1} {vdd*0.1} {tramp*0.15} {vdd*0.15} {tramp*0.2} {vdd*0.2}
++       {tramp*0.25} {vdd*0.25} {tramp*0.3} {vdd*0.3} {tramp*0.35} {vdd*0.35} {tramp*0.4} {vdd*0.4}
++       {tramp*0.45} {vdd*0.45} {tramp*0.5} {vdd*0.5} {tramp*0.55} {vdd*0.55} {tramp*0.6} {vdd*0.6}
++       {tramp*0.65} {vdd*0.65} {tramp*0.7} {vdd*0.7} {tramp*0.75} {vdd*0.75} {tramp*0.8} {vdd*0.8}
++       {tramp*0.85} {vdd*0.85} {tramp*0.9} {vdd*0.9} {tramp*0.95} {vdd*0.95} {tramp*1} {vdd*1})
 * en0 = 1 ties en to the supply; en0 = 0 holds it low until ten.
 v_cen   c_en     0  pwl(0 {en0} {ten} {en0} {ten+10n} 1)
 b_en    en       0  v=v(vdd)*v(c_en)

@@ -163,6 +163,12 @@ xhold2 ha   hb   cap_cmim w=51.6u l=51.6u
 XRZA   sa   ha   vss       rppd w=0.5u l=48.1u              ; 50 kOhm with XRZB
 XRZB   hb   sb   vss       rppd w=0.5u l=48.1u
 
+* The replica's output common mode sees only device capacitance, and with a
+* light load on pb and vcm its CMFB rang at 2 MHz (slow devices, fast
+* passives, -40 C, 1.08 V). 0.5 pF from each side to vss slows that loop.
+xcma   sa   vss  cap_cmim w=18.3u l=18.3u                     ; 0.5 pF
+xcmb   sb   vss  cap_cmim w=18.3u l=18.3u
+
 * steering pair, its tail caps the pb current at about 3 times mid code
 XSTT   st0  pg   vdd  vdd  sg13_lv_pmos w=48u l=2u ng=16  ; 7.5 uA
 XSTA   sc   sa   st0  st0  sg13_lv_pmos w=12u l=1u ng=8

@@ -17,18 +17,20 @@ R1      A common scale error keeps the ripple over  major     Trim aims wide (th
         % to about +5 %                                                                                     (schematic)
 R2      The DAC range holds only if gm follows I;   major     Gm set by a servo against a tapped rppd       ac bench prints the code: ss trims to
         slow parts end at code 1111                           string, 4.5 % a code                          1101, tt to 1000, ff to 0010 (schematic).
-                                                                                                            The crossing runs are not built
-R3      No vcm window at ss_cold, 1.08 V, top code  major     PMOS input pair, vcm from a replica           All rows at ss_cold. Open: at ss_cold and
-                                                                                                            code 1000 vcm sits near 0.35 V, under the
-                                                                                                            sink side's need (stability bench state).
-                                                                                                            The crossing run is not built
+                                                                                                            The crossings at the final sizes are in
+                                                                                                            doc/crossings.rst
+R3      No vcm window at ss_cold, 1.08 V, top code  major     PMOS input pair, vcm from a replica           All rows at ss_cold, met. vcm 0.43 V at
+                                                                                                            ss_cold and code 1000 (ota bench). The
+                                                                                                            stability bench's 0.35 V state was its own
+                                                                                                            supply error (G2). The slow and cold
+                                                                                                            crossing at 1111 is in doc/crossings.rst
 R4      The trim reads the -3 dB point, which       major     Stacked input device, 2 um sink cascodes,     ota bench, own row ota_gain: 49.4 to 53.0
         moves with damping and excess phase                   lead zero of 20 fF per unit                   dB at code 1000, phase -0.24 to -0.06 deg
                                                                                                             at the five corners (schematic)
 R5      Parallel CMFB loops on one node lose        major     Judge each node with all its OTAs attached    stability bench with loop breaks at the
         margin, and offsets shift load currents                                                             OTAs' cm nets, codes 0000, 1000, 1111.
-                                                                                                            Open: at 1111 no crossing at tt, 27.9 deg
-                                                                                                            at ss_hot (see F4)
+                                                                                                            cmfb_stability 58 to 62 deg at the five
+                                                                                                            corners and three codes since G1
 R6      Mean minus 3 sigma of 30 samples falls to   major     Random image under 0.5 % per axis             image_rejection_mc, 30 samples at ss_cold
         20.5 dB with the first budget                                                                       and ss_hot. The model's long Monte Carlo
                                                                                                             is not built
@@ -42,8 +44,8 @@ R9      cpole has no locked configuration of its    minor     cpole.limits.toml 
                                                                                                             corners on the drawn section
 M1      Opening the cross-coupling removes the Gf   major     gfsw puts a dummy PMOS gate and MIM on the    modecap bench, own row mode_capacitance:
         input load, so trim and normal mode see               node through equal switches in test mode      0.007 to 0.018 % at the five corners
-        different node capacitance                                                                          (schematic). Not yet run on the extracted
-                                                                                                            section
+        different node capacitance                                                                          (schematic). On the whole section with its
+                                                                                                            wiring, see G4a
 A1      NMOS input pair: intrinsic gain about 30    major     PMOS input pair, stacked, with cascoded NMOS  ota bench (see R4)
         at L = 2 um, too low for Gm*Rout                      sinks
 F1      Ripple 1.29 dB at tt against 0.81 dB of     major     Stacked input, 2 um cascodes, lead zero       ac bench: ripple 0.98 dB at tt, 0.88 to
@@ -55,26 +57,21 @@ F2      Trimmed fc drifted up to +9 % on the fast   major     Gm servo: replica 
                                                                                                             1.023 MHz
 F3      Operating points fell through to ngspice's  major     Seed state from a supply ramp, settle         ac, hd3, noise and idd at the five corners
         transient fallback, and a Monte Carlo                 transients from solved states (no uic),       without the fallback; 4 of 4 trial samples
-        sample decided on one                                 reload with nodesets, stop on a dead or       at ss_cold converged; CI: 59 of 60. Open:
-                                                              unsettled state                               the ota bench still takes its op from
-                                                                                                            scratch
-F4      The stability bench read H/(1-H), which is  major     Blackman loop breaks at the OTAs' cm nets,    stability bench at five corners. Open: at
-        no loop break, and found no crossing at               checked against Tian; buffer read the same    1111 the common-mode loops of i1 and bi
-        three corners                                         way                                           stay below 0 dB at tt, and at ss_cold the
-                                                                                                            bench stops before its loops (CI of
-                                                                                                            10a90d9)
+        sample decided on one                                 reload with nodesets, stop on a dead or       at ss_cold converged; CI: 59 of 60. The
+                                                              unsettled state                               ota bench reaches its state by a supply
+                                                                                                            ramp and checks it too
+F4      The stability bench read H/(1-H), which is  major     Blackman loop breaks at the OTAs' cm nets,    stability bench at five corners. Met at
+        no loop break, and found no crossing at               checked against Tian; buffer read the same    every corner and code since G1 and G2
+        three corners                                         way
 F5      The ota and modecap benches fed no row, so  minor     Own rows ota_gain (min 46 dB) and             ota and modecap at the five corners in
         CI never ran them                                     mode_capacitance (max 0.25 %)                 every CI run, both met
-F6      CI over 30 minutes, Monte Carlo several     major     Budget per bench and configuration in the     README, Simulation time. Open: the
-        times a nominal run                                   README                                        extracted cpole runs take 370 to 980 s
-                                                                                                            each
+F6      CI over 30 minutes, Monte Carlo several     major     Budget per bench and configuration in the     README, Simulation time. The CPU of a
+        times a nominal run                                   README                                        whole run is held by G6
 F7      The review table held R1 to R9 as one       minor     One line per finding                          This table
         placeholder line
 F8      ss ended the search at 1111 and ff at       major     4.5 % steps centred on tt, trim by the tap    ac bench: ss at 1101, ff at 0010, tt at
-        0001, no code left for mismatch                       string; top bench prints range_error, own     1000. top bench: ss_cold at 1110, tt at
-                                                              row trim_range                                1000, ff_hot at 0011. Open: the top
-                                                                                                            bench's tester leaves ss one code from
-                                                                                                            the end
+        0001, no code left for mismatch                       string; top bench prints range_error, own     1000. top bench lands on the same codes
+                                                              row trim_range                                since G7, two codes or more from each end
 ======  ==========================================  ========  ============================================  ==========================================
 
 Gm servo bias and composite OTA
@@ -359,3 +356,95 @@ Tried and taken back: fingers of 6 to 7 um in the OTA's tails, input devices
 and sinks, which took the extraction from 2628 to 1764 MOS devices but moved
 the ratios to the bias replicas, so the trim no longer moved Gm (code 1111,
 14.6 dB at ff_cold). The extraction keeps one finger per unit.
+
+Every code a part lands on
+==========================
+
+The corner rows were judged at the code of the ac bench's own trim, while
+trim_fsm through the tester model landed one code away at ss and ff, and
+the top code 1111 left the OTA tails in triode. The cases below were found
+and fixed in this work. Figures are from ``signoff sim`` runs of 23 and 24
+December 2026 on the schematic with the drawn wiring of the pole section,
+unless a scratch run is named.
+
+======  ==========================================  ========  ============================================  ==========================================
+Case    Failing case                                Severity  Fix                                           Covered by
+======  ==========================================  ========  ============================================  ==========================================
+G7      Two trims, two codes. trim_fsm through the  major     The tester drives a chopped differential      top bench: own rows top_centre_frequency
+        tester model ended ss at 1110 and ff at               step of 12.5 mV a side (+, -, +), reads the   and top_passband_ripple from an AC run at
+        0011, the ac bench's routine at 1101 and              step gain as half the middle level against    the landed code in normal mode, reloaded
+        0010. The tester read its ratio 12 % low              the mean of the outer two, and a 10 mV tone.  from the settled state: 1.013 to 1.020 MHz
+        at ss. Its 50 mV single-ended step moved              Both trims then land on the same code at      and 0.92 to 1.11 dB at the five corners.
+        the output common mode by about 3 mV                  every corner: 1000 at tt, 1101 at ss, 0010    The code each bench lands on is printed by
+        through the CMFB sense pairs, which read              at ff. The ratios at ss_cold (tester against  both
+        as 12 to 14 % more passband gain, and the             AC routine) are 0.3958/0.4084,
+        lighter-degenerated OTAs compressed its 50            0.6408/0.6612, 0.7709/0.7959 and
+        mV tone by 7 %                                        0.7082/0.7310, at ff_cold 0.9654/0.9655,
+                                                              0.8345/0.8388, 0.7219/0.7279 and
+                                                              0.7792/0.7846, in the order of the search
+G1      Common mode at the top code. At 1111 every  critical  Light degeneration of the unit OTA (rppd of   stability bench at codes 0000, 1000 and
+        OTA tail was 27 to 37 mV in triode at tt,             365 um per unit, gm R/2 about 0.33), so the   1111: cmfb_stability 58 to 62 deg at the
+        so the Gm cells passed input common mode              tail current grows less from 1000 to 1111.    five corners. Scratch run of the common-
+        and the CMFB loop gain at 100 Hz fell                 Tails of 3 um per unit, CMFB tails of 0.6 um  mode kick (0.2 pC at bi) at ff_hot and
+        below 0 dB at i1/q1 and bi/bq                         per unit, lead MIM of 70 fF per unit. The     ss_cold, codes 0000, 1000 and 1111: 84 to
+        (cmfb_stability 0 deg at tt)                          replica is size 16 on a tap voltage 0.75      106 mV peak to peak at the kick, under 3
+                                                              times lower, within the lighter OTA's linear  uV peak to peak from 10 us after it, so it
+                                                              range. Half of the vcm drop is rhigh, so vcm  decays
+                                                              sits lower at -40 C. At 1111 the tails keep
+                                                              60 mV of margin at ss_cold and the cascodes
+                                                              36 mV at ss_hot (ota bench point)
+G2      No figure at ss_cold. The stability bench   major     The stability bench reaches code 1000 by a    stability bench: cmfb_stability and
+        moved from its seed to the corner with a              supply ramp at the corner in normal mode, as  buffer_stability have their ss_cold
+        supply ramp that was added again after the            at power-up, and 1111 and 0000 from it. No    figures. startup bench: 17.4 us at ss_cold
+        reload from the seed's nodesets, so the               second state was found at ss, 1.08 V, -40 C:
+        corner ran at 0.96 V at ss and 1.44 V at              start-ups from power-up at codes 0000, 1000
+        ff, and the state never settled                       and 1111, slow ramps and an en edge all
+                                                              reach the same running state (independent
+                                                              review)
+G3      The servo had no bench. Its margin was      major     The servo is a loop of the stability bench    own row servo_stability: 55.8 to 68.6 deg
+        38.7 deg at ff 85 C 1.32 V code 0000 on               (kind servo), broken by Blackman's formula    at the five corners and codes 0000, 1000
+        the 3 pF hold and a size-4 replica, with              at sa and sb of the listed bias with its      and 1111. startup bench: 17.4 us at
+        25 to 31 % overshoot on one-code steps                hold net alterable by name. Checked once      ss_cold
+        (S2)                                                  against a broken copy of the loop at ff_hot,
+                                                              0000: 54.60 deg against 54.36. The S2 fix
+                                                              (16-unit pb diode, 50 kOhm zero) holds
+                                                              start-up within its row
+G5      Mismatch beyond image rejection. The Monte  major     Own rows centre_frequency_mc and              own rows, 30 samples at ss_cold and
+        Carlo runs printed fc and ripple but no               passband_ripple_mc on the runs of             ss_hot: fc 0.983 to 1.070 MHz, ripple 0.92
+        row read them. The tap voltage is PTAT, so            image_rejection_mc. Three attempts, recorded  to 1.65 dB, 2 outside each (unmet, in
+        the replica's offset and the mismatch of              in doc/failures.rst, leave 2 of 60 samples    signoff/pending). image_rejection_mc met
+        the Iv and Is mirrors, trimmed at 27 C,               outside each row. With the replica's          with every sample converged (32.98 dB,
+        turn into drift at -40 and 85 C (S1)                  mismatch switched off, sample 10 at ss_cold   mean minus 3 sigma)
+                                                              moves from 0.983 MHz and 1.65 dB to 1.007
+                                                              MHz and 1.01 dB, which locates the cause
+======  ==========================================  ========  ============================================  ==========================================
+
+Independent review of the changed OTA and bias
+----------------------------------------------
+
+The changed OTA and bias were given to a reviewer that had no part in the
+change, with the specification, the sources of 4899b6b and the benches. It
+worked the slow, cold and top-code cases by its own scratch runs of the
+schematic and reported the findings below.
+
+======  ==========================================  ========  ============================================  ==========================================
+Case    Failing case                                Severity  Fix                                           Covered by
+======  ==========================================  ========  ============================================  ==========================================
+V1      The CMFB devices of the unit OTA were       minor     CMFB devices fingered at most 7.5 um a        Every bench, since the OTA is in each
+        single fingers of 0.3 um per unit times n,            finger
+        wider than the model's range per finger at
+        large n
+V2      At ss_hot the sink cascodes leave           minor     None. HD3 at ss_hot is met with it            hd3 bench at ss_hot
+        saturation by 25 to 53 mV on a 95 mV
+        output swing
+V3      Start-up at ss_cold takes 22.1 us at code   minor     None. No corner lands at 0000 and trim_fsm    startup bench at code 1000 (17.4 us at
+        0000, over the 20 us row, which is judged             resets to 1000                                ss_cold)
+        at 1000
+V4      tools/gm_drift.py printed a failed AC run   minor     Each point names the plot it was read from,   tests/test_gm_drift.py
+        as a drift of -99.9 %                                 and a point read outside an AC plot is a gap
+======  ==========================================  ========  ============================================  ==========================================
+
+The review found no fault in the servo margins (54.6 to 91.1 deg in its own
+runs), the tap voltage (35 to 124 mV, large-signal against small-signal Gm
+0.88 to 0.91 at 0000), the drift of the unit Gm (within 0.9 %), the CMFB and
+buffer margins, the vcm window, and the ac, hd3 and noise figures.

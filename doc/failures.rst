@@ -235,3 +235,98 @@ Soft shunts at the Gf inputs
     shunt held that gate, so the Gf cell loaded its own output node in test
     mode only. Fix: shunts of size 8, which give 0.05 % or less at tt,
     ss_cold and ff_hot.
+
+Tail headroom at the top code
+    At code 1111 the servo asked the degenerated OTA for about 36 % more Gm
+    than at 1000, which it could only give with much more tail current, and
+    every tail was 27 to 37 mV in triode at tt. The Gm cells then passed
+    input common mode, and the common-mode loops of i1/q1 and bi/bq had no
+    gain left at 100 Hz. Fix: light degeneration (365 um of rppd per unit),
+    tails of 3 um per unit, a size-16 replica on a tap voltage 0.75 times
+    lower, and half of the vcm drop in rhigh. cmfb_stability is 58 to 62 deg
+    at every corner and code.
+
+Supply of the stability bench after its seed
+    The stability bench took its seed at the trim conditions and moved to the
+    corner by adding the supply step on v_cramp. After the reload from the
+    seed's nodesets, v_csup was back at the corner's supply, so the step was
+    added twice and the corner ran at 0.96 V at ss and 1.44 V at ff. The state
+    never settled at ss_cold and ff_cold, and the bench gave no figure there.
+    Fix: code 1000 comes from a supply ramp at the corner, as at power-up.
+
+Tester readings of the top bench
+    trim_fsm landed one code away from the ac bench's trim at ss and ff. The
+    tester's 50 mV single-ended step moved the output common mode by about
+    3 mV through the CMFB sense pairs, which it read as 12 to 14 % more
+    passband gain, and the lighter-degenerated OTAs compressed its 50 mV tone
+    by 7 %. At ss the common mode also drifted 3 mV after the switch to test
+    mode. Fix: a differential step chopped +, -, + at 12.5 mV a side, read as
+    the middle level against the mean of the outer two, and a 10 mV tone.
+    Both trims land on the same code at every corner, with ratios within 1 %
+    at tt and ff and 3 % at ss.
+
+Digital clock of the top bench
+    The d_osc clock of trim_fsm stopped runs of the top bench with time
+    reversal errors from the Icarus shim. Fix: the clock is an analog pulse
+    source again, at 2.5 MHz, which the search needs no faster. One top run
+    takes about 410 s.
+
+Operating point of the ota bench
+    The ota bench took its operating point from scratch. At ss_cold gmin and
+    source stepping failed and ngspice fell back to a transient op without an
+    error. Fix: the state comes from a supply ramp and is reloaded as
+    nodesets, and the supply current and nodes are checked before the AC runs.
+
+Drift of the trimmed Gm under mismatch
+    In the Monte Carlo runs of the ac bench (30 samples at ss_cold and
+    ss_hot), 2 samples miss the fc row and 2 the ripple row, all at ss_cold.
+    Each sample is trimmed at 27 C and 1.2 V. The tap voltage is PTAT, so an
+    offset of the replica, or a mismatch of the Iv and Is mirrors, that the
+    trim takes out at 27 C comes back at -40 C. Rerunning sample 10 at
+    ss_cold with the replica's mismatch switched off (mm_ok=0) moves it from
+    0.983 MHz and 1.65 dB to 1.007 MHz and 1.01 dB, and sample 26 from 1.070
+    to 1.036 MHz. With the whole bias free of mismatch sample 26 gives 1.012
+    MHz. The samples that miss the ripple row are those whose fc falls at
+    -40 C at codes 1110 and 1111. Three attempts were made.
+
+    1. Replica from size 8 to 16 on a tap voltage 0.75 times lower, with
+       Is = 6 Iv (this design). 30 samples: fc 0.983 to 1.070 MHz, ripple
+       0.92 to 1.65 dB, 2 outside each row.
+    2. Core resistor in rsil instead of rppd, to flatten the tap voltage over
+       temperature. tools/gm_drift.py gave +7 % at -40 C and code 0000, much
+       worse than the +0.8 % of rppd, so it was not run in Monte Carlo.
+    3. The Iv mirrors at twice their area on a string of twice the width, the
+       replica at size 32 with Is = 12 Iv, and the hold capacitor and zero
+       scaled with it (a size-64 replica on a 32 pF hold went into a limit
+       cycle of the servo at ss_cold). Rerun on the four worst samples at
+       ss_cold and two at ss_hot, sample 26 improved from 1.070 to 1.031
+       MHz, but the wider string moved each sample one code up, and samples
+       10 and 28 stayed at 0.984 and 0.985 MHz with 1.64 and 1.59 dB, at
+       codes 1111 and 1110.
+
+    The rows stay unmet with the figures of attempt 1. The fix at the cause is
+    a tap voltage that is flat over temperature (Iv from a bandgap-like sum of
+    PTAT and CTAT currents) or an offset-cancelled replica, both changes of
+    the bias architecture.
+
+Common mode of the servo's replica outputs
+    At the crossing of slow devices with fast passives (-40 C, 1.08 V, code
+    0010) the ota bench did not settle. Its bias rang at 2.1 MHz, with the
+    supply current between 43 and 82 uA and vcm between 0.36 and 0.49 V, and
+    the replica outputs sa and sb swung together by about 0.4 V. The
+    replica's own CMFB holds sa and sb against device capacitance alone, and
+    with only one OTA on pb and vcm it had no margin left. No bench read that
+    loop. Fix: 0.5 pF from each of sa and sb to vss, and the loop (rep) in
+    the stability bench, read with the replica's cm net and sc held together,
+    since with the cm net held alone a loop through sc and pb resonates near
+    80 kHz and the phase of T is ambiguous there. The margin at code 1000
+    went from 51 to 62 deg to 77 to 87 deg at the five corners. Capacitors
+    of 1 and 2 pF to vss stopped the 1000 to 1111 step of the stability bench
+    at ff_cold on a time step, which 0.5 pF did not, nor 1 pF to vdd. That
+    failure looked numerical, since every node was smooth up to it.
+
+Time step of the fast supply ramp
+    At the same crossing the start-up bench stopped on a time step 0.32 us
+    into its 1 us supply ramp, with the 100 ns maximum step. Fix: the ramp
+    has a breakpoint every 5 %, which bounds the step during the ramp only.
+    It then settles in 16.4 us there.

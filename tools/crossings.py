@@ -515,10 +515,17 @@ def page(records, root=ROOT):
             "The code of crossings 1 to 3 is held by the trim_force parameter of the ac "
             "testbench and by the code parameter of the others.",
             table(("Figure", "Unit", "Limit", *labels), figure_rows),
-            "The worst CMFB phase margin (deg) over the six filter nodes at each code of the "
+            "The worst CMFB phase margin (deg) over the six filter nodes and the servo's "
+            "replica outputs at each code of the "
             "stability testbench is given in the table below.",
             table(("Code", *labels), code_rows)]),
-        ("3 Failures", "-", [failures]),
+        ("3 Failures", "-", [
+            "The centre frequency and ripple rows judge a part at the code that its trim "
+            "gives. Crossings 1 to 3 hold a code two steps from where that process trims "
+            "(1101 at ss, 0010 at ff), so fc moves by about 9 % and the ripple with it. Those "
+            "two figures show the response at the ends of the trim range, and a part never "
+            "runs there. Every other failure below is listed in signoff/pending.",
+            failures]),
         ("4 Runs", "-", [
             f"The tables of this page were written by tools/crossings.py from the runs of {day}. "
             f"Each run was made by ``signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1`` "
