@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/cbpf.toml
 BENCHES := ota ac hd3 noise idd stability startup modecap top
 
-.PHONY: all gmid sim crossings test pytest signoff pending clean
+.PHONY: all gmid sim flow crossings test pytest signoff pending clean
 
 all: rtl
 
@@ -27,6 +27,12 @@ sim: rtl
 	@printf '%s\n' $(BENCHES) | xargs -P 8 -I{} sh -c \
 	  'signoff sim $(CONFIG) {} --corner tt --samples 0 --out build/sim/{} > build/sim/{}.log 2>&1; \
 	   grep -E "^{} tt:" build/sim/{}.log || { echo "{}: failed, see build/sim/{}.log"; exit 1; }'
+
+# ------------------------------------------------------------------------------
+# Digital flow of trim_fsm, prints its routing and slack figures
+# ------------------------------------------------------------------------------
+flow:
+	$(PYTHON) flow/flow.py --out build/flow
 
 # ------------------------------------------------------------------------------
 # Shortest bench of each block at the crossed corners, into doc/crossings.rst

@@ -121,12 +121,15 @@ fallback. The two configurations run side by side in `make test`
 | startup | 48 to 65 s | 5 | 5 min |
 | top | 210 to 230 s | 5 | 18 min |
 | ota, modecap | 3 to 11 s | 5 each | 1 min |
+| flow (trim_fsm, two threads) | 67 to 74 s | 1 | 1 min |
 | cpole ac, extracted | 190 to 210 s | 5 | 17 min |
 | layout, drc, lvs, pex, open-via fault, pytest | | | 3 min |
 
-These add up to about 132 CPU-minutes. The budget of the whole of `.ci/run`
-is 180 CPU-minutes and 30 minutes on 8 cores, of which 20 CPU-minutes are
-kept for the model bench and the logic flow that are not built yet.
+These add up to about 133 CPU-minutes. The budget of the whole of `.ci/run`
+is 180 CPU-minutes and 30 minutes on 8 cores. Of the 20 CPU-minutes kept for
+the model bench and the logic flow, the flow takes about one (its row is from
+a `signoff sim` run of 24 December 2026), and the model bench is not built
+yet.
 
 The whole of `.ci/run` on a clean clone of commit 2385ee7 with an empty HOME
 took 1352 s of `make test` and 22 min 33 s in all on 8 cores, with 147.7
@@ -178,16 +181,45 @@ In signoff/cpole.toml, drc and lvs pass, and the planted fault
 cpole_open_via (one missing via on a Gf3 output) is caught by lvs. The
 extracted figures of the ac bench are in the Results table.
 
+## Digital flow of trim_fsm
+
+`flow/flow.py` runs the kit's stock OpenROAD-flow-scripts flow ($FLOW_HOME,
+platform ihp-sg13g2) on the module trim_fsm, with a 25 ns clock (40 MHz) on
+clk, settings in flow/config.mk and constraints in flow/constraint.sdc. The
+constraints carry 5 % early and late derates and port budgets of 5 ns (max)
+and 0 ns (min) from the mean clock arrival at the registers (signoff's
+sdc.tcl). Timing is repaired and reported at the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty corners, and each slack is the worst over every
+path group of the routed block with its extracted wiring, reset recovery and
+removal included. drc_violations counts the detailed router's markers, since
+the block's GDS is not yet run through the kit's decks. The core of 80.16 x
+79.38 um is 34 % filled by 23 flip-flops, 64 logic cells, 36 buffers from
+timing repair and 6 clock tree cells. A run writes only under build/flow, or
+under $SIGNOFF_DIR in the bench flow, which runs the whole flow each time.
+
+The figures below come from `signoff sim signoff/cbpf.toml flow --corner tt
+--samples 0 -j 1` (24 December 2026), which took 74 s of CPU on two threads.
+
+| Figure | Value | Row (limit) |
+|---|---|---|
+| drc_violations | 0 | logic_routing (max 0) |
+| setup_slack_slow_ns | 18.029 ns | logic_setup_slow (min 0) |
+| hold_slack_slow_ns | 0.312 ns | logic_hold_slow (min 0) |
+| setup_slack_fast_ns | 19.087 ns | logic_setup_fast (min 0) |
+| hold_slack_fast_ns | 0.099 ns | logic_hold_fast (min 0) |
+
 ## Commands
 
     make sim         # the whole circuit at typical, one bench per process, prints the figures
     make layout      # the pole section's GDS, build/gds/cpole.gds
+    make flow        # digital flow of trim_fsm into build/flow, prints drc_violations and the four slacks
     make layout-png  # doc/cpole_layout.png from that GDS
     make test        # what CI runs: build of trim_fsm and layout, pytest, both signoff runs, the pending list
     make crossings   # shortest bench of each block at the crossed corners, writes doc/crossings.rst (not in CI)
 
 Required tools: ngspice with d_cosim (ivlng.so), Icarus Verilog, KLayout,
-Python 3 with pytest and gdstk, the ihp-sg13g2 kit under $PDK_ROOT, and
+Python 3 with pytest and gdstk, the ihp-sg13g2 kit under $PDK_ROOT,
+OpenROAD-flow-scripts under $FLOW_HOME with OpenROAD and Yosys, and
 `signoff`, the project's
 sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off; SIGNOFF OPEN means every failure is on the pending list.
@@ -195,6 +227,7 @@ off; SIGNOFF OPEN means every failure is on the pending list.
 ## Layout of the sources
 
 cells/ one subcircuit per block, benches/ plain ngspice decks, rtl/ trim_fsm,
+flow/ its digital flow,
 layout/ the pole section's layout script, tools/gmid.py the gm/ID tables
 (`make gmid`, build output), tools/layout_png.py the layout picture,
 tools/wireloads.py the wiring of the pole section, tools/gm_drift.py the Gm
