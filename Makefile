@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/cbpf.toml
 BENCHES := ota ac hd3 noise idd stability startup modecap top
 
-.PHONY: all gmid sim flow crossings test pytest signoff pending clean
+.PHONY: all gmid sim flow crossings plots test pytest signoff pending clean
 
 all: rtl
 
@@ -40,6 +40,12 @@ flow:
 # Not part of CI. Three single-thread runs at a time, about 25 minutes of CPU.
 crossings:
 	$(PYTHON) tools/crossings.py --out build/crossings --doc doc/crossings.rst --jobs 3
+
+# ------------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# ------------------------------------------------------------------------------
+plots:
+	$(PYTHON) tools/plots.py --out build/plots --doc doc --jobs 3
 
 # ------------------------------------------------------------------------------
 # What CI runs

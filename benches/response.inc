@@ -6,6 +6,10 @@
 * Prints irr_db, fc_mhz and ripple_db from the operating point the bench has
 * set up and checked.
 
+* plot_data = 1 also writes both sidebands over 0.1 to 2.5 MHz for tools/plots.py
+.param plot_data=0
+.csparam plot_data = {plot_data}
+
 .control
 * wanted sideband, 10 kHz steps through the ripple band
 alter v_ip ac = 0.5
@@ -15,6 +19,7 @@ alter @v_qn[acphase] = 90
 alter v_qp ac = 0.5
 alter v_qn ac = 0.5
 ac lin 241 0.1e6 2.5e6
+set wanted_plot = $curplot
 let wanted_i = db(v(outip) - v(outin))
 let wanted_q = db(v(outqp) - v(outqn))
 meas ac wanted_i_1m find wanted_i at=1e6
@@ -56,4 +61,11 @@ end
 echo "irr_db = $&irr_db"
 echo "fc_mhz = $fc_mhz"
 echo "ripple_db = $ripple_db"
+
+* sidebands for the plots
+if $&plot_data = 1
+  ac lin 241 0.1e6 2.5e6
+  let image_i = db(v(outip) - v(outin))
+  wrdata response.txt {$wanted_plot}.wanted_i image_i
+end
 .endc

@@ -417,6 +417,13 @@ G5      Mismatch beyond image rejection. The Monte  major     Own rows centre_fr
         turn into drift at -40 and 85 C (S1)                  mismatch switched off, sample 10 at ss_cold   mean minus 3 sigma)
                                                               moves from 0.983 MHz and 1.65 dB to 1.007
                                                               MHz and 1.01 dB, which locates the cause
+C1      Replica common mode at a crossing. With     major     0.5 pF from each of sa and sb to vss. The     stability bench, loop rep in
+        slow devices, fast passives, -40 C and                loop rep is read in the stability bench with  cmfb_stability: 77 to 87 deg at code 1000,
+        1.08 V the ota bench's bias rang at 2.1               the replica's cm net and sc held together.    five corners (51 to 62 before). make
+        MHz, the replica outputs sa and sb moving             The start-up ramp of the same crossing        crossings (doc/crossings.rst): every
+        together by 0.4 V. Its CMFB holds sa and              failed on a time step and now has a           crossing gives figures
+        sb against device capacitance alone, and              breakpoint every 5 %
+        no bench read that loop
 ======  ==========================================  ========  ============================================  ==========================================
 
 Independent review of the changed OTA and bias
