@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/cbpf.toml
 BENCHES := ota ac hd3 noise idd stability startup modecap top
 
-.PHONY: all gmid sim flow crossings test pytest signoff pending clean
+.PHONY: all gmid sim flow logic crossings test pytest signoff pending clean
 
 all: rtl
 
@@ -33,6 +33,12 @@ sim: rtl
 # ------------------------------------------------------------------------------
 flow:
 	$(PYTHON) flow/flow.py --out build/flow
+
+# ------------------------------------------------------------------------------
+# Logic bench and reset test of trim_fsm, prints failures and unknown outputs
+# ------------------------------------------------------------------------------
+logic:
+	$(PYTHON) benches/logic.py --out build/logic
 
 # ------------------------------------------------------------------------------
 # Shortest bench of each block at the crossed corners, into doc/crossings.rst

@@ -34,9 +34,12 @@ R5      Parallel CMFB loops on one node lose        major     Judge each node wi
 R6      Mean minus 3 sigma of 30 samples falls to   major     Random image under 0.5 % per axis             image_rejection_mc, 30 samples at ss_cold
         20.5 dB with the first budget                                                                       and ss_hot. The model's long Monte Carlo
                                                                                                             is not built
-R7      Separate synchronisers of flag and strobe   major     Strobe edge seen twice after two flops, flag  tests/test_trim_fsm_cosim.py runs the
-        let a decision use a stale flag                       sampled one clock later                       search in Icarus and in d_cosim. The logic
-                                                                                                            bench's sequences are not built
+R7      Separate synchronisers of flag and strobe   major     Strobe edge seen twice after two flops, flag  logic bench: flag at the strobe edge, late
+        let a decision use a stale flag                       sampled one clock later                       flag, 10 ns glitches at every phase and
+                                                                                                            reset in a search, 0 failures. The planted
+                                                                                                            fault trim_fsm_early_strobe fails 194
+                                                                                                            checks. tests/test_trim_fsm_cosim.py runs
+                                                                                                            the search in d_cosim
 R8      One transient holds one temperature, so a   minor     Calibration transient at vtrim and ttrim,     top bench, function_typical and function
         single top run hides the drift after trim             then normal mode with the code through load   rows at the five corners
 R9      cpole has no locked configuration of its    minor     cpole.limits.toml locked before drawing       signoff/cpole.toml: drc, lvs, pex and

@@ -122,14 +122,15 @@ fallback. The two configurations run side by side in `make test`
 | top | 210 to 230 s | 5 | 18 min |
 | ota, modecap | 3 to 11 s | 5 each | 1 min |
 | flow (trim_fsm, two threads) | 67 to 74 s | 1 | 1 min |
+| logic (trim_fsm in Icarus) | 1 s | 1, and 1 under the planted fault | under 1 min |
 | cpole ac, extracted | 190 to 210 s | 5 | 17 min |
 | layout, drc, lvs, pex, open-via fault, pytest | | | 3 min |
 
 These add up to about 133 CPU-minutes. The budget of the whole of `.ci/run`
 is 180 CPU-minutes and 30 minutes on 8 cores. Of the 20 CPU-minutes kept for
-the model bench and the logic flow, the flow takes about one (its row is from
-a `signoff sim` run of 24 December 2026), and the model bench is not built
-yet.
+the model bench and the logic, the flow takes about one (its row is from
+a `signoff sim` run of 24 December 2026), the logic bench about 2 s with its
+fault run, and the model bench is not built yet.
 
 The whole of `.ci/run` on a clean clone of commit 2385ee7 with an empty HOME
 took 1352 s of `make test` and 22 min 33 s in all on 8 cores, with 147.7
@@ -208,17 +209,68 @@ The figures below come from `signoff sim signoff/cbpf.toml flow --corner tt
 | setup_slack_fast_ns | 19.087 ns | logic_setup_fast (min 0) |
 | hold_slack_fast_ns | 0.099 ns | logic_hold_fast (min 0) |
 
+## Logic bench of trim_fsm
+
+`benches/logic.py` runs trim_fsm in Icarus against the ideal test-mode
+prototype of model/prototype.py. The prototype is the 0.6 MHz third-order
+Chebyshev lowpass of ripple factor 0.4, built as a biquad (f0 0.6245 MHz,
+Q 1.803) and a real pole (0.3463 MHz), with unity DC gain and its -3 dB
+point at 0.6838 MHz. Every Gm scaled by a factor s moves its response to
+H0(f/s). The tester's flag is 1 when the gain at 0.684 MHz is above 0.757 of
+the DC gain, which the prototype reaches when it is 2.57 % fast.
+
+For 64 process scales from 0.65 to 1.60 in equal ratios, the script computes
+the flag at every code from the gain at s = scale x 1.045^(code - 8) and
+writes the table into its run folder. Only parts from 0.721 to 1.459 have a
+code just under the threshold, and 8 rows lie below that range and 7 above.
+The testbench benches/logic_tb.sv plays the tester from the table. A search
+must end on the best code, the largest code whose flag is 0, with range_error
+set at 0000 and 1111 only. Every asynchronous input moves 1 to 23 ns after a
+clock edge, at a phase that changes from search to search, and strobe is held
+high for 3 to 5 clocks.
+
+The cases and their checks are listed below.
+
+| Case | Stimulus | Checks | Failures |
+|---|---|---|---|
+| reset_state | reset, then normal mode at code 1000 | 1 | 0 |
+| sweep | a search at every scale, flag settled 5 to 7 clocks before strobe | 448 | 0 |
+| flag_at_strobe_edge | every scale, wrong flag until strobe rises | 448 | 0 |
+| late_flag | every scale, wrong flag until 3 clocks before strobe | 448 | 0 |
+| strobe_glitch | 10 ns strobe pulses at 25 phases of the clock before each decision, with the wrong flag | 104 | 0 |
+| reset_in_search | reset after 0 to 3 decisions, between strobes and with strobe high, then a whole search | 80 | 0 |
+| load_in_search | load during a search (ignored), then load in normal mode | 6 | 0 |
+| range_low, range_high | fastest and slowest scale, ending at 0000 and 1111 with range_error | 8, 8 | 0 |
+
+The reset test benches/logic_reset_tb.sv powers up with floating inputs,
+resets, runs a search, cuts a second one by reset and loads a code. It
+samples the eight output bits at every falling clock edge and 1 ns after each
+reset assertion, 194 samples in all, and counts every bit that is X or Z.
+The script prints failures and unknown_outputs. A missing tool, a compile
+error, a failed or timed-out run and a log line it cannot read give no figure
+and a non-zero exit.
+
+`signoff sim signoff/cbpf.toml logic --corner tt --samples 0 -j 1` (24
+December 2026) gave failures = 0 in 1551 checks and unknown_outputs = 0, so
+logic_bench and logic_reset are met. The bench took 0.8 s of CPU, 0.2 s of it
+in Icarus. The planted fault trim_fsm_early_strobe takes the strobe edge from
+the first flop of its synchroniser. The same bench on a patched copy gave
+194 failures: 107 in flag_at_strobe_edge, where each decision reads the flag
+from before strobe rose, and 87 in strobe_glitch. Note that the bench does
+not simulate metastability of the synchronisers.
+
 ## Commands
 
     make sim         # the whole circuit at typical, one bench per process, prints the figures
     make layout      # the pole section's GDS, build/gds/cpole.gds
     make flow        # digital flow of trim_fsm into build/flow, prints drc_violations and the four slacks
+    make logic       # logic bench and reset test of trim_fsm into build/logic, prints failures and unknown_outputs
     make layout-png  # doc/cpole_layout.png from that GDS
     make test        # what CI runs: build of trim_fsm and layout, pytest, both signoff runs, the pending list
     make crossings   # shortest bench of each block at the crossed corners, writes doc/crossings.rst (not in CI)
 
 Required tools: ngspice with d_cosim (ivlng.so), Icarus Verilog, KLayout,
-Python 3 with pytest and gdstk, the ihp-sg13g2 kit under $PDK_ROOT,
+Python 3 with pytest, numpy and gdstk, the ihp-sg13g2 kit under $PDK_ROOT,
 OpenROAD-flow-scripts under $FLOW_HOME with OpenROAD and Yosys, and
 `signoff`, the project's
 sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is signed
@@ -226,8 +278,8 @@ off; SIGNOFF OPEN means every failure is on the pending list.
 
 ## Layout of the sources
 
-cells/ one subcircuit per block, benches/ plain ngspice decks, rtl/ trim_fsm,
-flow/ its digital flow,
+cells/ one subcircuit per block, benches/ plain ngspice decks and the logic
+bench, rtl/ trim_fsm, flow/ its digital flow, model/ the ideal prototype,
 layout/ the pole section's layout script, tools/gmid.py the gm/ID tables
 (`make gmid`, build output), tools/layout_png.py the layout picture,
 tools/wireloads.py the wiring of the pole section, tools/gm_drift.py the Gm
