@@ -304,10 +304,14 @@ Drift of the trimmed Gm under mismatch
        10 and 28 stayed at 0.984 and 0.985 MHz with 1.64 and 1.59 dB, at
        codes 1111 and 1110.
 
-    The rows stay unmet with the figures of attempt 1. The fix at the cause is
-    a tap voltage that is flat over temperature (Iv from a bandgap-like sum of
-    PTAT and CTAT currents) or an offset-cancelled replica, both changes of
-    the bias architecture.
+    After the 0.5 pF capacitors on the replica outputs were added, the CI run
+    of 24 December gave fc from 0.982 to 1.061 MHz (1 outside) and ripple
+    from 0.91 to 1.75 dB (4 outside). The added devices shift the random
+    sequence of every device after them, so these are other samples, not the
+    same ones moved. The rows stay unmet with these figures. The fix at the
+    cause is a tap voltage that is flat over temperature (Iv from a
+    bandgap-like sum of PTAT and CTAT currents) or an offset-cancelled
+    replica, both changes of the bias architecture.
 
 Common mode of the servo's replica outputs
     At the crossing of slow devices with fast passives (-40 C, 1.08 V, code

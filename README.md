@@ -21,66 +21,49 @@ state machine (trim_fsm).
 
 ## Results
 
-Every figure below is from the clean CI run named under Simulation time
-(23 December 2026): signoff/cbpf.toml on the schematic, which carries the
-drawn wiring of the pole section (cells/cpole_wires.sp, below), and
-signoff/cpole.toml with the pole section extracted. The same figures came
-from `signoff sim CONFIG BENCH --corner C --samples 0` runs of those sources.
-The corners are named in the order tt / ss_cold / ss_hot / ff_cold / ff_hot.
+doc/datasheet.rst gives every row at the five corners, the Monte Carlo
+figures, the drift after trim, the crossings and the plots. The table below
+gives the worst corner of each row from the clean CI run of commit d6af4a0
+(24 December 2026, `time bash .ci/run` on a clean clone, figures from
+build/signoff/*/spec/values.csv). The schematic carries the drawn wiring of
+the pole section, and the extracted view simulates that section from its
+layout in signoff/cpole.toml.
 
-| Row | Schematic | Extracted pole section | Bench |
-|---|---|---|---|
-| image_rejection (min 30 dB, stretch 33) | 34.49 / 34.46 / 34.23 / 34.52 / 34.60 dB | 34.45 / 34.44 / 34.21 / 34.46 / 34.55 dB | ac |
-| centre_frequency (0.95 to 1.05 MHz) | 1.015 / 1.003 / 1.007 / 1.035 / 1.025 MHz | 1.016 / 1.001 / 1.005 / 1.036 / 1.026 MHz | ac |
-| passband_ripple (max 1.5 dB, stretch 1.2 extracted) | 0.90 / 1.06 / 1.10 / 1.26 / 1.17 dB | 0.88 / 1.24 / 1.22 / 1.33 / 1.22 dB | ac |
-| trim code | 1000 / 1101 / 1101 / 0011 / 0011 | the same | ac |
-| function (min 30 dB) | 34.63 / 34.64 / 34.30 / 34.90 / 34.77 dB, codes as ac | | top |
-| hd3 (max -40 dBc, stretch -50) | -61.1 / -68.6 / -71.6 / -50.1 / -57.9 dBc | | hd3 |
-| input_noise (max 150 uVrms) | 81 / 73 / 92 / 69 / 85 uVrms | | noise |
-| supply_current (max 900 uA) | 744 uA | | idd |
-| cmfb_stability (min 45 deg) | **13.9 / no value / 28.7 / no value / 43.8 deg** | | stability |
-| buffer_stability (min 45 deg) | 65.3 / **no value** / 67.0 / **no value** / 62.5 deg | | stability |
-| bias_startup (max 20 us) | 11.8 / 17.6 / 13.8 / 10.5 / 8.3 us | | startup |
-| ota_gain (own row, min 46 dB) | 51.8 / 53.0 / 49.6 / 53.4 / 49.4 dB | | ota |
-| mode_capacitance (own row, max 0.25 %) | 0.057 / 0.062 / 0.065 / 0.072 / 0.062 % | | modecap |
+| Row (limit) | Worst | Corner | View | Bench |
+|---|---|---|---|---|
+| image_rejection (min 30 dB, stretch 33) | 34.16 dB | ss_hot | schematic | ac |
+| image_rejection_extracted (min 30 dB) | 34.09 dB | ss_hot | extracted | ac |
+| image_rejection_mc (mean - 3 sigma, min 24 dB) | 33.10 dB | ss_cold, 30 samples | schematic | ac |
+| centre_frequency (0.95 to 1.05 MHz) | 1.0156 to 1.0232 MHz | ff_hot, tt | schematic | ac |
+| centre_frequency_extracted, own row | 1.0165 to 1.0249 MHz | ff_hot, tt | extracted | ac |
+| passband_ripple (max 1.5 dB) | 1.26 dB | ff_cold | schematic | ac |
+| passband_ripple_extracted, own row (max 1.5, stretch 1.2) | 1.34 dB | ff_cold | extracted | ac |
+| function (min 30 dB) | 34.37 dB | ss_hot | schematic | top |
+| top_centre_frequency, top_passband_ripple, own rows | 1.0156 to 1.0232 MHz, 1.26 dB | | schematic | top |
+| hd3 (max -40 dBc, stretch -50) | -42.9 dBc | ff_cold | schematic | hd3 |
+| input_noise (max 150 uVrms) | 75.9 uVrms | ff_hot | schematic | noise |
+| supply_current (max 900 uA, tt) | 459 uA | tt | schematic | idd |
+| cmfb_stability (min 45 deg) | 58.0 deg | ff_hot | schematic | stability |
+| buffer_stability (min 45 deg) | 62.6 deg | ff_hot | schematic | stability |
+| servo_stability, own row (min 45 deg) | 56.0 deg | ff_hot | schematic | stability |
+| bias_startup (max 20 us) | 17.9 us | ss_cold | schematic | startup |
+| ota_gain, own row (min 46 dB) | 52.9 dB | ss_hot | schematic | ota |
+| mode_capacitance, own row (max 0.25 %) | 0.184 % | ff_hot | schematic | modecap |
+| centre_frequency_mc, own row | **0.982 to 1.061 MHz, 1 of 60 outside** | ss_cold | schematic | ac |
+| passband_ripple_mc, own row (max 1.5 dB) | **1.75 dB, 4 of 60 outside** | ss_cold | schematic | ac |
+| logic_bench, logic_reset, flow rows | met | | | logic, flow |
 
-Bold figures miss their limit and are listed in signoff/pending. The
-stability bench misses at code 1111, where the OTA tails leave saturation,
-and gives no figure at ss_cold and ff_cold, where the AC run at code 1000
-does not find the operating point just checked. In the 60 Monte Carlo runs
-of the CI run (30 at ss_cold, 30 at ss_hot) 59 gave figures: image rejection
-from 32.99 to 34.62 dB, fc from 0.964 to 1.039 MHz and ripple from 0.88 to
-2.35 dB, which no row judges yet. In ss_cold sample 29 the common mode of the
-biquad output cycles between 0.02 and 0.45 V after power-up at the corner,
-so image_rejection_mc stays open. The extracted figures are judged by the own
-rows of signoff/cpole.toml (passband_ripple_extracted,
-centre_frequency_extracted and the stretch row at 1.2 dB, which ff_cold
-misses with 1.33 dB).
-
-The unit OTA's Gm on the real bias, trimmed at 27 C and 1.2 V, moves by the
-percentages below over temperature and supply (`tools/gm_drift.py`,
-schematic, size-10 OTA at 1 MHz, same day). The codes where each process
-trims (0011, 1000 and 1101) lie between the rows shown.
-
-| Process, code | -40 C, 1.08 / 1.2 / 1.32 V | 27 C, 1.08 / 1.32 V | 85 C, 1.08 / 1.2 / 1.32 V |
-|---|---|---|---|
-| tt 0000 | +0.51 / +0.58 / +0.65 | -0.00 / +0.01 | -0.64 / -0.65 / -0.64 |
-| tt 1000 | +0.42 / +0.32 / +0.25 | +0.11 / -0.08 | -0.47 / -0.58 / -0.67 |
-| tt 1111 | -0.24 / -0.13 / -0.04 | -0.09 / +0.07 | -0.65 / -0.53 / -0.47 |
-| ss 0000 | +0.63 / +0.69 / +0.75 | +0.01 / +0.00 | -0.75 / -0.78 / -0.81 |
-| ss 1000 | +0.30 / +0.21 / +0.13 | +0.11 / -0.09 | -0.39 / -0.51 / -0.61 |
-| ss 1111 | -0.48 / -0.64 / -0.53 | -0.11 / +0.08 | -0.30 / -0.08 / -0.01 |
-| ff 0000 | +0.40 / +0.47 / +0.57 | -0.03 / +0.06 | -0.42 / -0.35 / -0.22 |
-| ff 1000 | +0.53 / +0.44 / +0.37 | +0.10 / -0.07 | -0.53 / -0.63 / -0.71 |
-| ff 1111 | +0.37 / +0.47 / +0.52 | -0.08 / +0.03 | -1.24 / -1.17 / -1.19 |
+The ac bench's trim routine and trim_fsm through the tester land on the
+same code at every corner: 1000 at tt, 1101 at ss and 0010 at ff. Bold
+figures miss their row and stand in signoff/pending with the reason.
 
 ## Wiring of the pole section
 
 The pole section is drawn (below), so its wiring is known. `tools/wireloads.py`
 reads the extraction that `signoff extract signoff/cpole.toml cpole` writes
 and copies every wiring capacitor onto the nets of the schematic, inner nets
-of the OTA and switch cells included (1023 capacitors, 9.24 pF, of which
-41.6 fF sit on metal that touches no device and are left out). They form the
+of the OTA and switch cells included (1025 capacitors, 9.48 pF, with the
+few on metal that touches no device left out). They form the
 subcircuit cpole_wires in cells/cpole_wires.sp, which cpole instantiates and
 signoff/cbpf.toml includes. The LVS netlist of signoff/cpole.toml takes the
 empty copy in cells/cpole_wires_lvs.sp, and that configuration simulates the
@@ -92,8 +75,8 @@ after every change of the layout:
     python3 tools/wireloads.py build/extracted/cpole.spice --source "..." --write
 
 With the wiring, the schematic lands on the same code as the extraction at
-every corner, with fc within 0.2 %, image rejection within 0.06 dB and ripple
-within 0.18 dB (the table above). The wiring adds about 2 % to each pole node
+every corner, with fc within 0.3 %, image rejection within 0.07 dB and ripple
+within 0.09 dB (CI run of d6af4a0, doc/datasheet.rst section 4). The wiring adds about 2 % to each pole node
 and loads the Gf3 inputs. At ss the code stays and the ripple rises; at ff
 the trim moves one code up and fc rises by 2.5 %. C3 is therefore 1 % smaller
 than before the section was drawn. The rest of the difference comes from the
@@ -102,43 +85,39 @@ ripple at ss_cold against 0.875 dB on the schematic without wiring.
 
 ## Simulation time
 
-One run of each bench took the CPU time below, each a single-threaded
-ngspice run with seven others running beside it on 8 cores (`signoff sim`
-runs of 23 December 2026). The trim routine that the ac, hd3, noise and idd
-benches share starts at power-up at the trim conditions, reads each trial
-code 8 us after the code step, and reaches the corner by a power-up there
-with the code held, so no operating point needs ngspice's transient
-fallback. The two configurations run side by side in `make test`
-(signoff/cbpf.toml on 6 cores, signoff/cpole.toml on 2).
+Each bench run is a single-threaded ngspice run. The CPU of one run below is
+the span of its run folder's files in the clean CI run of commit d6af4a0 (24
+December 2026), with up to eight runs side by side on 8 cores. The trim
+routine that the ac, hd3, noise and idd benches share starts at power-up at
+the trim conditions, reads each trial code 8 us after the code step, and
+reaches the corner by a power-up there with the code held, so no operating
+point needs ngspice's transient fallback. The two configurations run side by
+side in `make test` (signoff/cbpf.toml on 6 cores, signoff/cpole.toml on 2).
 
 | Bench | One run | Runs in CI | CPU in CI |
 |---|---|---|---|
-| ac | 54 to 57 s | 5 corners, 60 Monte Carlo samples, 5 under the planted fault | 67 min |
-| hd3 | 87 to 96 s | 5 | 8 min |
-| noise | 49 to 54 s | 5 | 4 min |
-| idd | 56 s | 1 | 1 min |
-| stability | 65 to 144 s | 5 | 8 min |
-| startup | 48 to 65 s | 5 | 5 min |
-| top | 210 to 230 s | 5 | 18 min |
-| ota, modecap | 3 to 11 s | 5 each | 1 min |
-| flow (trim_fsm, two threads) | 67 to 74 s | 1 | 1 min |
+| ac | 56 to 76 s | 5 corners, 60 Monte Carlo samples, 5 under the planted circuit fault | 71 min |
+| hd3 | 119 to 138 s | 5 | 11 min |
+| noise | 49 to 68 s | 5 | 5 min |
+| idd | 61 s | 1 | 1 min |
+| stability | 52 to 61 s | 5 | 5 min |
+| startup | 61 to 78 s | 5 | 6 min |
+| top (2.5 MHz analog clock of trim_fsm) | 324 to 341 s | 5 | 28 min |
+| ota, modecap | 4 to 11 s | 5 each | 1 min |
+| flow (trim_fsm, two threads) | 62 s | 1 | 1 min |
 | logic (trim_fsm in Icarus) | 1 s | 1, and 1 under the planted fault | under 1 min |
-| cpole ac, extracted | 190 to 210 s | 5 | 17 min |
+| cpole ac, extracted | 237 to 280 s | 5 | 22 min |
 | layout, drc, lvs, pex, open-via fault, pytest | | | 3 min |
 
-These add up to about 133 CPU-minutes. The budget of the whole of `.ci/run`
-is 180 CPU-minutes and 30 minutes on 8 cores. Of the 20 CPU-minutes kept for
-the model bench and the logic, the flow takes about one (its row is from
-a `signoff sim` run of 24 December 2026), the logic bench about 2 s with its
-fault run, and the model bench is not built yet.
-
-The whole of `.ci/run` on a clean clone of commit 2385ee7 with an empty HOME
-took 1352 s of `make test` and 22 min 33 s in all on 8 cores, with 147.7
-CPU-minutes of user time and 2.8 of system time (`time bash .ci/run`, 23
-December 2026). It ended in SIGNOFF OPEN for signoff/cbpf.toml, with every
-failure on the pending list, and SIGNOFF PASS for signoff/cpole.toml. No
-operating point came from ngspice's transient fallback. The run before the
-changes of this section took 301 CPU-minutes.
+The budget of the whole of `.ci/run` is 180 CPU-minutes and 30 minutes on 8
+cores. The whole of `.ci/run` on a clean clone of commit d6af4a0 with an
+empty HOME took 1353 s of `make test` and 22 min 35 s in all on 8 cores,
+with 149.9 CPU-minutes of user time and 3.1 of system time (`time bash
+.ci/run`, 24 December 2026). It ended in SIGNOFF OPEN for signoff/cbpf.toml,
+with every failure on the pending list, and SIGNOFF PASS for
+signoff/cpole.toml. That run had the flow bench but not yet the logic bench,
+whose run takes about 2 s with its fault. The model bench is not built yet
+and has about 20 CPU-minutes of the budget left.
 
 ## Layout of the pole section
 
@@ -169,9 +148,9 @@ ring. The port trunks rise to the Metal4 tracks above the row, and each Gf3
 input pair joins its switch cell on Metal4 just above the row. Each half of
 C3 is 8 units of 27.93 um. The I and Q units alternate in two rows, the
 second row is the first turned about the array centre, and a dummy unit on
-vss ends each row. The section covers 0.257 mm2, and its extraction holds
-2628 MOS devices, one for each drawn finger (568 of them dummies), 46 MIM and
-1133 wiring capacitors.
+vss ends each row. The section covers 0.260 mm2, and its extraction holds
+2664 MOS devices, one for each drawn finger with the dummies, 46 MIM and
+1119 wiring capacitors.
 
 A device is drawn as equal parts with fingers on the 5 nm grid, so its drawn
 width can differ from the schematic's by up to 0.15 % (each sink of
@@ -268,9 +247,10 @@ not simulate metastability of the synchronisers.
     make layout-png  # doc/cpole_layout.png from that GDS
     make test        # what CI runs: build of trim_fsm and layout, pytest, both signoff runs, the pending list
     make crossings   # shortest bench of each block at the crossed corners, writes doc/crossings.rst (not in CI)
+    make plots       # datasheet plots of the response at the five corners into doc/ (not in CI)
 
 Required tools: ngspice with d_cosim (ivlng.so), Icarus Verilog, KLayout,
-Python 3 with pytest, numpy and gdstk, the ihp-sg13g2 kit under $PDK_ROOT,
+Python 3 with pytest, numpy, matplotlib and gdstk, the ihp-sg13g2 kit under $PDK_ROOT,
 OpenROAD-flow-scripts under $FLOW_HOME with OpenROAD and Yosys, and
 `signoff`, the project's
 sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is signed
@@ -283,7 +263,8 @@ bench, rtl/ trim_fsm, flow/ its digital flow, model/ the ideal prototype,
 layout/ the pole section's layout script, tools/gmid.py the gm/ID tables
 (`make gmid`, build output), tools/layout_png.py the layout picture,
 tools/wireloads.py the wiring of the pole section, tools/gm_drift.py the Gm
-drift table, signoff/
-the locked limits, the two sign-off configurations and that of the crossings, tests/ pytest and test cases,
-doc/ the design review table, the failure notes, the corner crossings and
-the layout picture.
+drift table, tools/crossings.py the crossings, tools/plots.py and
+tools/datasheet_table.py the datasheet's plots and corner table, signoff/
+the locked limits, the two sign-off configurations and that of the
+crossings, tests/ pytest and test cases, doc/ the datasheet, the design
+review table, the failure notes, the corner crossings and the plots.
