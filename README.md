@@ -74,6 +74,45 @@ trims (0011, 1000 and 1101) lie between the rows shown.
 | ff 1000 | +0.53 / +0.44 / +0.37 | +0.10 / -0.07 | -0.53 / -0.63 / -0.71 |
 | ff 1111 | +0.37 / +0.47 / +0.52 | -0.08 / +0.03 | -1.24 / -1.17 / -1.19 |
 
+## Linear model
+
+model/cbpf_model.py is a small-signal model of the three I/Q integrator
+pairs (biquad nodes 1 and 2, pole node 3). Every Gm is its size times the
+unit Gm of the trim code, with the unit's excess phase, and every OTA adds
+its output conductance and its input, output and reverse capacitance to
+the nodes it touches. Each node also carries its MIM, its wiring, the load
+of its switch cell and, at the outputs, the bench load. Test mode opens the
+Gf inputs and leaves the Gf outputs on their nodes. model/netlist.py reads
+the sizes, the sign of every connection and every capacitor from the
+netlists that the benches simulate (benches/dut.inc with the cells it
+includes, and the pole wiring that the sign-off header includes), so a
+slip in a netlist moves the model with the filter.
+
+The model bench (benches/model.py) reads the unit OTA on the real bias at
+all 16 codes at the corner, and at vtrim and ttrim at the trial codes of the
+model's own search, in one ngspice run. The MIM sizes, a wiring capacitor
+and the switch cells are read in the same run at each set of conditions.
+The bench then runs benches/ac.sp with the model's code held and prints
+irr_error_db, the size of the difference in image rejection, so that a
+model 2 dB above or below the transistors fails model_agreement. The own
+row model_ripple holds the model's ripple to 1.5 dB. The planted fault
+cbiquad_c2_half draws one half of the I-path C2 at half its area and fails
+that row at every corner (3.36 dB at tt), while the model still follows the
+transistors within 0.03 dB.
+
+The figures below come from `signoff sim signoff/cbpf.toml model --corner C
+--samples 0 -j 1` runs of 24 December 2026 on the schematic with the drawn
+pole wiring. The transistors' figures are those of benches/ac.sp at the
+model's code in the same run.
+
+| Corner | Code | Image rejection, model / transistors | irr_error_db | fc, model / transistors | Ripple, model / transistors | CPU |
+|---|---|---|---|---|---|---|
+| tt | 1000 | 34.480 / 34.471 dB | 0.009 dB | 1.0241 / 1.0232 MHz | 0.963 / 0.916 dB | 49 s |
+| ss_cold | 1101 | 34.280 / 34.282 dB | 0.002 dB | 1.0167 / 1.0163 MHz | 1.021 / 0.922 dB | 76 s |
+| ss_hot | 1101 | 34.177 / 34.157 dB | 0.020 dB | 1.0184 / 1.0181 MHz | 1.050 / 0.963 dB | 68 s |
+| ff_cold | 0010 | 34.753 / 34.729 dB | 0.024 dB | 1.0244 / 1.0227 MHz | 1.232 / 1.259 dB | 67 s |
+| ff_hot | 0010 | 34.814 / 34.782 dB | 0.033 dB | 1.0164 / 1.0156 MHz | 1.148 / 1.186 dB | 73 s |
+
 ## Wiring of the pole section
 
 The pole section is drawn (below), so its wiring is known. `tools/wireloads.py`
@@ -121,15 +160,16 @@ fallback. The two configurations run side by side in `make test`
 | startup | 48 to 65 s | 5 | 5 min |
 | top | 210 to 230 s | 5 | 18 min |
 | ota, modecap | 3 to 11 s | 5 each | 1 min |
+| model | 49 to 76 s | 5, 5 under its planted fault | 11 min |
 | flow (trim_fsm, two threads) | 67 to 74 s | 1 | 1 min |
 | cpole ac, extracted | 190 to 210 s | 5 | 17 min |
 | layout, drc, lvs, pex, open-via fault, pytest | | | 3 min |
 
-These add up to about 133 CPU-minutes. The budget of the whole of `.ci/run`
+These add up to about 144 CPU-minutes. The budget of the whole of `.ci/run`
 is 180 CPU-minutes and 30 minutes on 8 cores. Of the 20 CPU-minutes kept for
 the model bench and the logic flow, the flow takes about one (its row is from
-a `signoff sim` run of 24 December 2026), and the model bench is not built
-yet.
+a `signoff sim` run of 24 December 2026) and the model bench about 11 (the
+runs of the Linear model section and five under its planted fault).
 
 The whole of `.ci/run` on a clean clone of commit 2385ee7 with an empty HOME
 took 1352 s of `make test` and 22 min 33 s in all on 8 cores, with 147.7
@@ -226,8 +266,9 @@ off; SIGNOFF OPEN means every failure is on the pending list.
 
 ## Layout of the sources
 
-cells/ one subcircuit per block, benches/ plain ngspice decks, rtl/ trim_fsm,
-flow/ its digital flow,
+cells/ one subcircuit per block, benches/ plain ngspice decks and the
+command benches, model/ the linear model and its netlist reader, rtl/
+trim_fsm, flow/ its digital flow,
 layout/ the pole section's layout script, tools/gmid.py the gm/ID tables
 (`make gmid`, build output), tools/layout_png.py the layout picture,
 tools/wireloads.py the wiring of the pole section, tools/gm_drift.py the Gm
