@@ -19,6 +19,7 @@ held at vcm and the Gf outputs stay on their nodes.
 """
 
 import dataclasses
+import functools
 import math
 
 import numpy as np
@@ -88,6 +89,7 @@ class Transconductor:
     sign: int
     switched: bool = False
     error: float = 0.0
+    gout_error: float = 0.0
 
 
 @dataclasses.dataclass(frozen=True)
@@ -125,8 +127,8 @@ def check(filter_, unit):
             raise ModelError(f"{ota.name}: node {ota.source} or {ota.target} is not in the model")
         if ota.sign not in (1, -1):
             raise ModelError(f"{ota.name}: sign {ota.sign}")
-        if not (math.isfinite(ota.size) and ota.size > 0 and math.isfinite(ota.error)):
-            raise ModelError(f"{ota.name}: size {ota.size} or error {ota.error} is no value")
+        if not (math.isfinite(ota.size) and ota.size > 0 and math.isfinite(ota.error) and math.isfinite(ota.gout_error)):
+            raise ModelError(f"{ota.name}: size {ota.size} or its errors are no value")
         found.setdefault((ota.role, ota.target[0]), []).append(ota.name)
     for role, _, _ in ROLES:
         for path in "iq":
@@ -161,41 +163,55 @@ def shares(cap):
     return terms
 
 
-def equations(filter_, unit, frequency, mode):
-    """Y and B of Y v = B vin at one frequency, v over NODES, vin over INPUTS.
-    Rows are the currents leaving each node."""
+@functools.lru_cache(maxsize=16)
+def terms(filter_, unit, mode):
+    """The node equations Y v = B vin as Y(f) = G + s C + gm(f) F over NODES
+    and B(f) in the same three parts over INPUTS. Rows are the currents
+    leaving each node, gm(f) is the unit's forward admittance."""
     if mode not in MODES:
         raise ModelError(f"mode {mode}")
-    s = 2j * math.pi * frequency
     row = {node: index for index, node in enumerate(NODES)}
     given = {node: index for index, node in enumerate(INPUTS)}
-    y = np.zeros((len(NODES), len(NODES)), complex)
-    b = np.zeros((len(NODES), len(INPUTS)), complex)
+    shape = (len(NODES), len(NODES) + len(INPUTS))
+    parts = {"g": np.zeros(shape), "c": np.zeros(shape), "f": np.zeros(shape)}
 
-    def add(node, other, value):
-        if other in row:
-            y[row[node], row[other]] += value
-        elif other in given:
-            b[row[node], given[other]] -= value
+    def add(part, node, other, value):
+        column = row[other] if other in row else len(NODES) + given[other]
+        parts[part][row[node], column] += value
 
     # transconductors
-    gm = unit.forward(frequency)
     for ota in filter_.transconductors:
-        scale = ota.size * (1 + ota.error)
-        add(ota.target, ota.target, ota.size * (unit.gout + s * unit.cout))
+        add("g", ota.target, ota.target, ota.size * unit.gout * (1 + ota.gout_error))
+        add("c", ota.target, ota.target, ota.size * unit.cout)
         if ota.switched and mode == "test":
             continue
-        add(ota.target, ota.source, -ota.sign * scale * gm)
+        add("f", ota.target, ota.source, -ota.sign * ota.size * (1 + ota.error))
         if ota.source in row:
-            add(ota.source, ota.source, ota.size * s * unit.cin)
-            add(ota.source, ota.target, ota.sign * ota.size * s * unit.creverse)
+            add("c", ota.source, ota.source, ota.size * unit.cin)
+            add("c", ota.source, ota.target, ota.sign * ota.size * unit.creverse)
 
     # capacitors
     for cap in filter_.capacitors:
         if mode in cap.modes:
-            for node, other, share in shares(cap):
-                add(node, other, s * share)
-    return y, b
+            for node, other, farads in shares(cap):
+                add("c", node, other, farads)
+    for array in parts.values():
+        array.flags.writeable = False
+    return parts
+
+
+def assemble(parts, unit, frequencies):
+    """Y (frequencies x nodes x nodes) and B (frequencies x nodes x inputs)."""
+    s = 2j * math.pi * np.asarray(frequencies, float)[:, None, None]
+    gm = unit.forward(np.asarray(frequencies, float))[:, None, None]
+    whole = parts["g"][None] + s * parts["c"][None] + gm * parts["f"][None]
+    return whole[:, :, :len(NODES)], -whole[:, :, len(NODES):]
+
+
+def equations(filter_, unit, frequency, mode):
+    """Y and B of Y v = B vin at one frequency."""
+    y, b = assemble(terms(filter_, unit, mode), unit, [frequency])
+    return y[0], b[0]
 
 
 def solve(filter_, unit, frequencies, vin, mode="normal"):
@@ -203,10 +219,8 @@ def solve(filter_, unit, frequencies, vin, mode="normal"):
     vin = (vin_i, vin_q)."""
     check(filter_, unit)
     frequencies = np.atleast_1d(np.asarray(frequencies, float))
-    voltages = np.zeros((len(frequencies), len(NODES)), complex)
-    for index, frequency in enumerate(frequencies):
-        y, b = equations(filter_, unit, frequency, mode)
-        voltages[index] = np.linalg.solve(y, b @ np.asarray(vin, complex))
+    y, b = assemble(terms(filter_, unit, mode), unit, frequencies)
+    voltages = np.linalg.solve(y, (b @ np.asarray(vin, complex))[..., None])[..., 0]
     if not np.all(np.isfinite(voltages)):
         raise ModelError("the node equations have no finite solution")
     return voltages
@@ -252,18 +266,18 @@ def image_rejection_db(filter_, unit, frequency=CENTRE_HZ):
     return min(float(db(wanted[node][0]) - db(image[node][0])) for node in OUTPUTS)
 
 
-def ripple_db(filter_, unit):
+def ripple_db(filter_, unit, wanted=None):
     """Peak to peak wanted gain over RIPPLE_BAND_HZ on the SWEEP_HZ points,
     worse of the I and Q outputs."""
-    wanted = outputs(filter_, unit, SWEEP_HZ, WANTED)
+    wanted = wanted or outputs(filter_, unit, SWEEP_HZ, WANTED)
     band = (SWEEP_HZ >= RIPPLE_BAND_HZ[0]) & (SWEEP_HZ <= RIPPLE_BAND_HZ[1])
     return max(float(np.ptp(db(wanted[node])[band])) for node in OUTPUTS)
 
 
-def centre_frequency_mhz(filter_, unit):
+def centre_frequency_mhz(filter_, unit, wanted=None):
     """Midpoint of the -3 dB edges of the I output against its gain at
     CENTRE_HZ, first rising and last falling on the SWEEP_HZ points."""
-    gain = db(outputs(filter_, unit, SWEEP_HZ, WANTED)["i3"])
+    gain = db((wanted or outputs(filter_, unit, SWEEP_HZ, WANTED))["i3"])
     centre = db(outputs(filter_, unit, [CENTRE_HZ], WANTED)["i3"][0])
     lower = crossing(SWEEP_HZ, gain - centre, -3.0, rising=True)
     upper = crossing(SWEEP_HZ, gain - centre, -3.0, rising=False)
@@ -273,8 +287,9 @@ def centre_frequency_mhz(filter_, unit):
 def response(filter_, unit):
     """irr_db, fc_mhz and ripple_db of the normal-mode response, read as
     benches/response.inc reads the transistors."""
-    return {"irr_db": image_rejection_db(filter_, unit), "fc_mhz": centre_frequency_mhz(filter_, unit),
-            "ripple_db": ripple_db(filter_, unit)}
+    wanted = outputs(filter_, unit, SWEEP_HZ, WANTED)
+    return {"irr_db": image_rejection_db(filter_, unit), "fc_mhz": centre_frequency_mhz(filter_, unit, wanted),
+            "ripple_db": ripple_db(filter_, unit, wanted)}
 
 
 def test_ratio(filter_, unit):
@@ -301,17 +316,16 @@ def trim_search(models):
 
 def input_noise_uvrms(filter_, unit, points=121):
     """Output noise of the I output from every OTA over NOISE_BAND_HZ, over
-    the wanted gain at CENTRE_HZ, in uVrms."""
+    the wanted gain at CENTRE_HZ, in uVrms. Each OTA of size n puts n times
+    the unit's output noise current on the node it drives."""
     check(filter_, unit)
     frequencies = np.linspace(*NOISE_BAND_HZ, points)
+    y, _ = assemble(terms(filter_, unit, "normal"), unit, frequencies)
+    transfer = np.linalg.inv(y)[:, NODES.index("i3"), :]
     density = np.zeros(points)
-    out = NODES.index("i3")
-    for index, frequency in enumerate(frequencies):
-        y, _ = equations(filter_, unit, frequency, "normal")
-        transfer = np.linalg.inv(y)[out]
-        for ota in filter_.transconductors:
-            current = ota.size * (abs(unit.gm) * unit.noise) ** 2
-            density[index] += abs(transfer[NODES.index(ota.target)]) ** 2 * current
+    for ota in filter_.transconductors:
+        current = ota.size * (abs(unit.gm) * unit.noise) ** 2
+        density += np.abs(transfer[:, NODES.index(ota.target)]) ** 2 * current
     power = float(np.sum((density[1:] + density[:-1]) / 2 * np.diff(frequencies)))
     gain = abs(outputs(filter_, unit, [CENTRE_HZ], WANTED)["i3"][0])
     return math.sqrt(power) / gain * 1e6

@@ -203,6 +203,14 @@ def test_a_garbled_unit_ota_fails(change):
         cbpf_model.response(prototype(), dataclasses.replace(IDEAL, **change))
 
 
+def test_a_garbled_transconductor_error_fails():
+    base = prototype()
+    bad = tuple(dataclasses.replace(ota, gout_error=float("nan")) if ota.name == "xgm6i" else ota
+                for ota in base.transconductors)
+    with pytest.raises(cbpf_model.ModelError, match="xgm6i"):
+        cbpf_model.response(dataclasses.replace(base, transconductors=bad), IDEAL)
+
+
 def test_a_garbled_capacitor_fails():
     base = prototype()
     bad = base.capacitors + (cbpf_model.Capacitor("cbad", "wiring", ("i1", 2), None, 1e-15),)
