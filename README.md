@@ -57,6 +57,45 @@ The ac bench's trim routine and trim_fsm through the tester land on the
 same code at every corner: 1000 at tt, 1101 at ss and 0010 at ff. Bold
 figures miss their row and stand in signoff/pending with the reason.
 
+## Linear model
+
+model/cbpf_model.py is a small-signal model of the three I/Q integrator
+pairs (biquad nodes 1 and 2, pole node 3). Every Gm is its size times the
+unit Gm of the trim code, with the unit's excess phase, and every OTA adds
+its output conductance and its input, output and reverse capacitance to
+the nodes it touches. Each node also carries its MIM, its wiring, the load
+of its switch cell and, at the outputs, the bench load. Test mode opens the
+Gf inputs and leaves the Gf outputs on their nodes. model/netlist.py reads
+the sizes, the sign of every connection and every capacitor from the
+netlists that the benches simulate (benches/dut.inc with the cells it
+includes, and the pole wiring that the sign-off header includes), so a
+slip in a netlist moves the model with the filter.
+
+The model bench (benches/model.py) reads the unit OTA on the real bias at
+all 16 codes at the corner, and at vtrim and ttrim at the trial codes of the
+model's own search, in one ngspice run. The MIM sizes, a wiring capacitor
+and the switch cells are read in the same run at each set of conditions.
+The bench then runs benches/ac.sp with the model's code held and prints
+irr_error_db, the size of the difference in image rejection, so that a
+model 2 dB above or below the transistors fails model_agreement. The own
+row model_ripple holds the model's ripple to 1.5 dB. The planted fault
+cbiquad_c2_half draws one half of the I-path C2 at half its area and fails
+that row at every corner (3.36 dB at tt), while the model still follows the
+transistors within 0.03 dB.
+
+The figures below come from `signoff sim signoff/cbpf.toml model --corner C
+--samples 0 -j 1` runs of 24 December 2026 on the schematic with the drawn
+pole wiring. The transistors' figures are those of benches/ac.sp at the
+model's code in the same run.
+
+| Corner | Code | Image rejection, model / transistors | irr_error_db | fc, model / transistors | Ripple, model / transistors | CPU |
+|---|---|---|---|---|---|---|
+| tt | 1000 | 34.480 / 34.471 dB | 0.009 dB | 1.0241 / 1.0232 MHz | 0.963 / 0.916 dB | 49 s |
+| ss_cold | 1101 | 34.280 / 34.282 dB | 0.002 dB | 1.0167 / 1.0163 MHz | 1.021 / 0.922 dB | 76 s |
+| ss_hot | 1101 | 34.177 / 34.157 dB | 0.020 dB | 1.0184 / 1.0181 MHz | 1.050 / 0.963 dB | 68 s |
+| ff_cold | 0010 | 34.753 / 34.729 dB | 0.024 dB | 1.0244 / 1.0227 MHz | 1.232 / 1.259 dB | 67 s |
+| ff_hot | 0010 | 34.814 / 34.782 dB | 0.033 dB | 1.0164 / 1.0156 MHz | 1.148 / 1.186 dB | 73 s |
+
 ## Wiring of the pole section
 
 The pole section is drawn (below), so its wiring is known. `tools/wireloads.py`
@@ -104,6 +143,7 @@ side in `make test` (signoff/cbpf.toml on 6 cores, signoff/cpole.toml on 2).
 | startup | 61 to 78 s | 5 | 6 min |
 | top (2.5 MHz analog clock of trim_fsm) | 324 to 341 s | 5 | 28 min |
 | ota, modecap | 4 to 11 s | 5 each | 1 min |
+| model (16-code OTA run and ac at the model's code) | 49 to 76 s | 5, and 5 under its planted fault | 11 min |
 | flow (trim_fsm, two threads) | 62 s | 1 | 1 min |
 | logic (trim_fsm in Icarus) | 1 s | 1, and 1 under the planted fault | under 1 min |
 | cpole ac, extracted | 237 to 280 s | 5 | 22 min |
@@ -116,8 +156,8 @@ with 149.9 CPU-minutes of user time and 3.1 of system time (`time bash
 .ci/run`, 24 December 2026). It ended in SIGNOFF OPEN for signoff/cbpf.toml,
 with every failure on the pending list, and SIGNOFF PASS for
 signoff/cpole.toml. That run had the flow bench but not yet the logic bench,
-whose run takes about 2 s with its fault. The model bench is not built yet
-and has about 20 CPU-minutes of the budget left.
+whose run takes about 2 s with its fault, nor the model bench, whose ten
+runs take about 11 CPU-minutes (`signoff sim` runs of 24 December 2026).
 
 ## Layout of the pole section
 
@@ -258,8 +298,9 @@ off; SIGNOFF OPEN means every failure is on the pending list.
 
 ## Layout of the sources
 
-cells/ one subcircuit per block, benches/ plain ngspice decks and the logic
-bench, rtl/ trim_fsm, flow/ its digital flow, model/ the ideal prototype,
+cells/ one subcircuit per block, benches/ plain ngspice decks and the
+command benches, model/ the ideal prototype, the linear model and its netlist
+reader, rtl/ trim_fsm, flow/ its digital flow,
 layout/ the pole section's layout script, tools/gmid.py the gm/ID tables
 (`make gmid`, build output), tools/layout_png.py the layout picture,
 tools/wireloads.py the wiring of the pole section, tools/gm_drift.py the Gm
