@@ -204,7 +204,7 @@ The specification's statistic, mean minus three sigma of image rejection, is
 33.10 dB at ss_cold and 33.29 dB at ss_hot against at least 24 dB. The
 samples trim to codes 1011 (2), 1100 (2), 1101 (15) and 1110 (11). The
 project's own rows on fc and ripple in every sample are missed by 1 sample
-on fc and 4 on ripple, all at ss_cold (section 9).
+on fc and 4 on ripple, all at ss_cold (section 11).
 
 7 Crossings
 -----------
@@ -232,8 +232,65 @@ extracted lines of section 4).
 
 .. image:: cpole_layout.png
 
-9 Unmet and open items
-----------------------
+9 Linear model
+--------------
+
+model/cbpf_model.py is a small-signal model of the three I/Q integrator
+pairs, with each OTA's Gm, excess phase, output conductance and
+capacitances, each node's MIM, wiring and switch load, and the Gf
+cross-coupling, which test mode opens at the Gf inputs. It reads every size
+and capacitor from the netlists that the benches simulate, and the unit
+OTA's figures at all 16 codes from a run of the unit OTA on the real bias at
+the corner. The model bench searches the trim code in the model with the
+tester's rule and runs the transistor ac bench at that code. Its figures at
+the five corners are given below (``signoff sim signoff/cbpf.toml model``,
+24 December 2026, schematic with the drawn wiring).
+
+=======  ====  =====================  ===========  ====================  ====================
+Corner   Code  Image rejection (dB)   Difference   fc (MHz)              Ripple (dB)
+               model / transistors    (dB)         model / transistors   model / transistors
+=======  ====  =====================  ===========  ====================  ====================
+tt       1000  34.480 / 34.471        0.009        1.0241 / 1.0232       0.963 / 0.916
+ss_cold  1101  34.280 / 34.282        0.002        1.0167 / 1.0163       1.021 / 0.922
+ss_hot   1101  34.177 / 34.157        0.020        1.0184 / 1.0181       1.050 / 0.963
+ff_cold  0010  34.753 / 34.729        0.024        1.0244 / 1.0227       1.232 / 1.259
+ff_hot   0010  34.814 / 34.782        0.033        1.0164 / 1.0156       1.148 / 1.186
+=======  ====  =====================  ===========  ====================  ====================
+
+The model lands on the same code as the transistors' own trim at every
+corner and agrees on image rejection within 0.04 dB, against 2 dB for
+model_agreement.
+
+10 Trim logic
+-------------
+
+trim_fsm is checked by a self-checking Icarus testbench against the ideal
+test-mode prototype (benches/logic.py). The flag of each code comes from the
+prototype's gain at 0.684 MHz over 64 process scales that cover the whole
+trim range and beyond it, and every search must end on the best code, with
+range_error at both ends. The bench adds a flag that changes at the strobe
+edge, a late flag, 10 ns strobe glitches, a reset and a load during a
+search. It gave 0 failures in 1551 checks, and the reset test found no X or
+Z output in 194 samples (``signoff sim signoff/cbpf.toml logic``, 24
+December 2026). The bench does not simulate metastability of the
+synchronisers.
+
+trim_fsm goes through the stock OpenROAD flow of the PDK at 40 MHz with
+5 % derates (flow/flow.py). The figures of the routed block are given
+below (``signoff sim signoff/cbpf.toml flow``, 24 December 2026).
+
+====================  ========  ======
+Figure                Corner    Value
+====================  ========  ======
+Router DRC markers              0
+Setup slack           slow      18.03 ns
+Hold slack            slow      0.31 ns
+Setup slack           fast      19.09 ns
+Hold slack            fast      0.10 ns
+====================  ========  ======
+
+11 Unmet and open items
+-----------------------
 
 The items below stand in signoff/pending.
 
