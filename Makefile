@@ -51,6 +51,7 @@ crossings:
 # Datasheet plots, outside CI
 # ------------------------------------------------------------------------------
 plots:
+	@test -f build/sweeps/mc_ss_cold.txt || $(MAKE) sweeps
 	$(PYTHON) tools/plots.py --out build/plots --doc doc --jobs 3
 
 # ------------------------------------------------------------------------------

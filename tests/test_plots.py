@@ -43,3 +43,19 @@ def test_missing_figure_fails(tmp_path):
 def test_garbled_response_fails(tmp_path):
     with pytest.raises(plots.PlotError):
         plots.read_corner(run_folder(tmp_path, rows=[(1e5, -10.0, 1e5)]), "ss_cold")
+
+
+def test_sweep_columns(tmp_path):
+    path = tmp_path / "mc_ss_cold.txt"
+    path.write_text("# model Monte Carlo\n# sample code irr_db\n1 13 34.1\n2 12 33.8\n")
+    columns = plots.read_columns(path)
+    assert list(columns["irr_db"]) == [34.1, 33.8] and list(columns["code"]) == [13, 12]
+
+
+def test_sweep_columns_garbled_fails(tmp_path):
+    path = tmp_path / "mc_ss_cold.txt"
+    path.write_text("# model Monte Carlo\n# sample code irr_db\n1 13\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_columns(path)
+    with pytest.raises(plots.PlotError):
+        plots.read_columns(tmp_path / "missing.txt")

@@ -4,8 +4,8 @@
 # ==============================================================================
 """Runs the ac bench at the five corners with plot_data=1 and draws the
 wanted and image responses and the image rejection against corner into doc/.
-The Monte Carlo and trim-code plots come from the model sweeps (build/sweeps)
-when they are there."""
+The Monte Carlo histogram and the trim-code sweep are drawn from the data
+files of the model sweeps (make sweeps, build/sweeps)."""
 
 import argparse
 import re
@@ -113,11 +113,65 @@ def plot_rejection(results, doc):
     plt.close(figure)
 
 
+def read_columns(path):
+    """Columns of a sweeps data file: '#' comment lines, the second naming
+    the columns."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise PlotError(f"{path}: {error} (make sweeps writes it)") from error
+    comments = [line for line in lines if line.startswith("#")]
+    if len(comments) < 2:
+        raise PlotError(f"{path}: no column names")
+    names = comments[1].lstrip("# ").split()
+    rows = [line.split() for line in lines if line.strip() and not line.startswith("#")]
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise PlotError(f"{path}: rows do not match the {len(names)} columns")
+    columns = {}
+    for index, name in enumerate(names):
+        try:
+            columns[name] = np.array([float(row[index]) for row in rows])
+        except ValueError:
+            columns[name] = [row[index] for row in rows]
+    return columns
+
+
+def plot_monte_carlo(sweeps, doc):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in ("ss_cold", "ss_hot"):
+        columns = read_columns(sweeps / f"mc_{corner}.txt")
+        axes.hist(columns["irr_db"], bins=40, histtype="step", linewidth=1.5,
+                  label=f"{corner}, {len(columns['irr_db'])} samples")
+    axes.axvline(24, color="tab:red", label="mean - 3 sigma limit 24 dB")
+    axes.set(xlabel="image rejection at 1 MHz (dB)", ylabel="samples",
+             title="Monte Carlo of the linear model after trim")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(doc / "monte_carlo.png", dpi=DPI)
+    plt.close(figure)
+
+
+def plot_codes(sweeps, doc):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        columns = read_columns(sweeps / f"codes_{corner}.txt")
+        axes.plot(columns["code"], columns["fc_mhz"], marker="o", markersize=3, label=corner)
+    axes.axhspan(0.95, 1.05, color="0.9", zorder=0)
+    axes.set(xlabel="trim code", ylabel="centre frequency (MHz)", xticks=range(0, 16, 3),
+             title="centre frequency of every code, linear model")
+    axes.grid(True, alpha=0.4)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(doc / "trim_codes.png", dpi=DPI)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "plots")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc")
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--sweeps", type=Path, default=ROOT / "build" / "sweeps")
     parser.add_argument("--no-run", action="store_true", help="plot the runs already in --out")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
@@ -129,6 +183,8 @@ def main():
     plot_tt(results, args.doc)
     plot_corners(results, args.doc)
     plot_rejection(results, args.doc)
+    plot_monte_carlo(args.sweeps, args.doc)
+    plot_codes(args.sweeps, args.doc)
     for corner in CORNERS:
         result = results[corner]
         print(f"plots: {corner} code {int(result['code']):04b} irr {result['irr_db']:.2f} dB "
