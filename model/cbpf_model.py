@@ -164,6 +164,20 @@ def shares(cap):
 
 
 @functools.lru_cache(maxsize=16)
+def capacitance(capacitors, mode):
+    """The capacitors' part of C in terms(), which no unit OTA changes."""
+    row = {node: index for index, node in enumerate(NODES)}
+    columns = {**row, **{node: len(NODES) + index for index, node in enumerate(INPUTS)}}
+    part = np.zeros((len(NODES), len(NODES) + len(INPUTS)))
+    for cap in capacitors:
+        if mode in cap.modes:
+            for node, other, farads in shares(cap):
+                part[row[node], columns[other]] += farads
+    part.flags.writeable = False
+    return part
+
+
+@functools.lru_cache(maxsize=16)
 def terms(filter_, unit, mode):
     """The node equations Y v = B vin as Y(f) = G + s C + gm(f) F over NODES
     and B(f) in the same three parts over INPUTS. Rows are the currents
@@ -173,7 +187,7 @@ def terms(filter_, unit, mode):
     row = {node: index for index, node in enumerate(NODES)}
     given = {node: index for index, node in enumerate(INPUTS)}
     shape = (len(NODES), len(NODES) + len(INPUTS))
-    parts = {"g": np.zeros(shape), "c": np.zeros(shape), "f": np.zeros(shape)}
+    parts = {"g": np.zeros(shape), "c": capacitance(filter_.capacitors, mode).copy(), "f": np.zeros(shape)}
 
     def add(part, node, other, value):
         column = row[other] if other in row else len(NODES) + given[other]
@@ -189,12 +203,6 @@ def terms(filter_, unit, mode):
         if ota.source in row:
             add("c", ota.source, ota.source, ota.size * unit.cin)
             add("c", ota.source, ota.target, ota.sign * ota.size * unit.creverse)
-
-    # capacitors
-    for cap in filter_.capacitors:
-        if mode in cap.modes:
-            for node, other, farads in shares(cap):
-                add("c", node, other, farads)
     for array in parts.values():
         array.flags.writeable = False
     return parts
