@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/cbpf.toml
 BENCHES := ota ac hd3 noise idd stability startup modecap top
 
-.PHONY: all gmid sim flow crossings test pytest signoff pending clean
+.PHONY: all gmid sim flow crossings sweeps test pytest signoff pending clean
 
 all: rtl
 
@@ -40,6 +40,13 @@ flow:
 # Not part of CI. Three single-thread runs at a time, about 25 minutes of CPU.
 crossings:
 	$(PYTHON) tools/crossings.py --out build/crossings --doc doc/crossings.rst --jobs 3
+
+# ------------------------------------------------------------------------------
+# Model sweeps over codes, passive corners and mismatch, into doc/sweeps.rst
+# ------------------------------------------------------------------------------
+# Not part of CI. Two single-thread runs at a time.
+sweeps:
+	$(PYTHON) tools/sweeps.py --out build/sweeps --doc doc/sweeps.rst --jobs 2
 
 # ------------------------------------------------------------------------------
 # What CI runs

@@ -101,17 +101,22 @@ that row at every corner (3.36 dB at tt), while the model still follows the
 transistors within 0.03 dB.
 
 The figures below come from `signoff sim signoff/cbpf.toml model --corner C
---samples 0 -j 1` runs of 24 December 2026 on the schematic with the drawn
-pole wiring. The transistors' figures are those of benches/ac.sp at the
-model's code in the same run.
+--samples 0 -j 1` runs of commit 1c51766 (24 December 2026) on the
+schematic with the drawn pole wiring, two corners at a time. The
+transistors' figures are those of benches/ac.sp at the model's code in the
+same run, and the CPU column is the user and system time of the whole run.
+
+The model's sweeps over every code, over passive corners away from the
+centre and over a Monte Carlo of 10,000 samples at ss_cold and ss_hot are
+in doc/sweeps.rst (`make sweeps`, outside CI).
 
 | Corner | Code | Image rejection, model / transistors | irr_error_db | fc, model / transistors | Ripple, model / transistors | CPU |
 |---|---|---|---|---|---|---|
-| tt | 1000 | 34.480 / 34.471 dB | 0.009 dB | 1.0241 / 1.0232 MHz | 0.963 / 0.916 dB | 49 s |
-| ss_cold | 1101 | 34.280 / 34.282 dB | 0.002 dB | 1.0167 / 1.0163 MHz | 1.021 / 0.922 dB | 76 s |
-| ss_hot | 1101 | 34.177 / 34.157 dB | 0.020 dB | 1.0184 / 1.0181 MHz | 1.050 / 0.963 dB | 68 s |
-| ff_cold | 0010 | 34.753 / 34.729 dB | 0.024 dB | 1.0244 / 1.0227 MHz | 1.232 / 1.259 dB | 67 s |
-| ff_hot | 0010 | 34.814 / 34.782 dB | 0.033 dB | 1.0164 / 1.0156 MHz | 1.148 / 1.186 dB | 73 s |
+| tt | 1000 | 34.480 / 34.471 dB | 0.009 dB | 1.0241 / 1.0232 MHz | 0.963 / 0.916 dB | 50 s |
+| ss_cold | 1101 | 34.280 / 34.282 dB | 0.002 dB | 1.0167 / 1.0163 MHz | 1.021 / 0.922 dB | 71 s |
+| ss_hot | 1101 | 34.177 / 34.157 dB | 0.020 dB | 1.0184 / 1.0181 MHz | 1.050 / 0.963 dB | 64 s |
+| ff_cold | 0010 | 34.753 / 34.729 dB | 0.024 dB | 1.0244 / 1.0227 MHz | 1.232 / 1.259 dB | 71 s |
+| ff_hot | 0010 | 34.814 / 34.782 dB | 0.033 dB | 1.0164 / 1.0156 MHz | 1.148 / 1.186 dB | 57 s |
 
 ## Wiring of the pole section
 
@@ -160,7 +165,7 @@ fallback. The two configurations run side by side in `make test`
 | startup | 48 to 65 s | 5 | 5 min |
 | top | 210 to 230 s | 5 | 18 min |
 | ota, modecap | 3 to 11 s | 5 each | 1 min |
-| model | 49 to 76 s | 5, 5 under its planted fault | 11 min |
+| model | 50 to 71 s | 5, 5 under its planted fault | 11 min |
 | flow (trim_fsm, two threads) | 67 to 74 s | 1 | 1 min |
 | cpole ac, extracted | 190 to 210 s | 5 | 17 min |
 | layout, drc, lvs, pex, open-via fault, pytest | | | 3 min |
@@ -256,6 +261,7 @@ The figures below come from `signoff sim signoff/cbpf.toml flow --corner tt
     make layout-png  # doc/cpole_layout.png from that GDS
     make test        # what CI runs: build of trim_fsm and layout, pytest, both signoff runs, the pending list
     make crossings   # shortest bench of each block at the crossed corners, writes doc/crossings.rst (not in CI)
+    make sweeps      # model over every code, off-centre passive corners and mismatch, writes doc/sweeps.rst (not in CI)
 
 Required tools: ngspice with d_cosim (ivlng.so), Icarus Verilog, KLayout,
 Python 3 with pytest and gdstk, the ihp-sg13g2 kit under $PDK_ROOT,
@@ -272,7 +278,7 @@ trim_fsm, flow/ its digital flow,
 layout/ the pole section's layout script, tools/gmid.py the gm/ID tables
 (`make gmid`, build output), tools/layout_png.py the layout picture,
 tools/wireloads.py the wiring of the pole section, tools/gm_drift.py the Gm
-drift table, signoff/
+drift table, tools/sweeps.py the model sweeps, signoff/
 the locked limits, the two sign-off configurations and that of the crossings, tests/ pytest and test cases,
-doc/ the design review table, the failure notes, the corner crossings and
-the layout picture.
+doc/ the design review table, the failure notes, the corner crossings, the
+model sweeps and the layout picture.
