@@ -204,7 +204,20 @@ The specification's statistic, mean minus three sigma of image rejection, is
 33.10 dB at ss_cold and 33.29 dB at ss_hot against at least 24 dB. The
 samples trim to codes 1011 (2), 1100 (2), 1101 (15) and 1110 (11). The
 project's own rows on fc and ripple in every sample are missed by 1 sample
-on fc and 4 on ripple, all at ss_cold (section 11).
+on fc and 4 on ripple, all at ss_cold (section 12).
+
+The linear model ran 10,000 samples at each of the two corners, with the
+spreads of each OTA and MIM taken from runs of the kit's mismatch models
+(doc/sweeps.rst, ``make sweeps``, 24 December 2026). Its image rejection
+has a mean minus three sigma of 33.37 dB at ss_cold and 33.45 dB at ss_hot,
+with no sample under 30 dB. Its fc leaves 0.95 to 1.05 MHz in 39 samples at
+ss_cold (0.4 %) and none at ss_hot, and its ripple exceeds 1.5 dB in 15.7 %
+of the samples at ss_cold and 10.0 % at ss_hot. The model's ripple at the
+nominal ss code is about 0.1 dB above the transistors', so these shares are
+high by an amount that the sweep does not resolve. The histogram of the
+model's image rejection is shown below.
+
+.. image:: monte_carlo.png
 
 7 Crossings
 -----------
@@ -219,7 +232,21 @@ the bias settles in 21.6 us and the mode capacitance differs by 0.29 %,
 which miss the start-up and mode capacitance rows at a code where no
 corner lands.
 
-8 Drawn pole section
+8 Trim range
+------------
+
+The model's centre frequency at every code and locked corner is shown below
+(doc/sweeps.rst). fc rises with every code at every corner. The largest
+step between adjacent codes is 3.6 % to 4.2 % of fc, above the 3.1 % that
+the frequency budget of the design plan allows for the search residue, so
+the trimmed fc spreads over one step of about 4 % instead of 3.1 %. The
+trim from passive corners at the opposite ends of their range (C and rppd
+each at wcs or bcs) ends at codes 0010 to 1101 with no range error, and the
+model's fc there lies from 0.997 to 1.029 MHz.
+
+.. image:: trim_codes.png
+
+9 Drawn pole section
 --------------------
 
 The complex real pole (cpole) is drawn by layout/cpole.py: the I and Q Gm5
@@ -232,8 +259,8 @@ extracted lines of section 4).
 
 .. image:: cpole_layout.png
 
-9 Linear model
---------------
+10 Linear model
+---------------
 
 model/cbpf_model.py is a small-signal model of the three I/Q integrator
 pairs, with each OTA's Gm, excess phase, output conductance and
@@ -261,7 +288,7 @@ The model lands on the same code as the transistors' own trim at every
 corner and agrees on image rejection within 0.04 dB, against 2 dB for
 model_agreement.
 
-10 Trim logic
+11 Trim logic
 -------------
 
 trim_fsm is checked by a self-checking Icarus testbench against the ideal
@@ -289,7 +316,7 @@ Setup slack           fast      19.09 ns
 Hold slack            fast      0.10 ns
 ====================  ========  ======
 
-11 Unmet and open items
+12 Unmet and open items
 -----------------------
 
 The items below stand in signoff/pending.
@@ -300,3 +327,6 @@ The items below stand in signoff/pending.
   27 C, return at -40 C. Three attempts are recorded in doc/failures.rst.
 - Start-up (21.6 us) and mode capacitance (0.29 %) at ff, 85 C, 1.08 V and
   code 0000, from the crossings.
+
+The trim step of about 4 % (section 8) and the HD3 stretch row are not rows
+of the specification and are not listed there.
