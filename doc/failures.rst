@@ -334,3 +334,12 @@ Time step of the fast supply ramp
     into its 1 us supply ramp, with the 100 ns maximum step. Fix: the ramp
     has a breakpoint every 5 %, which bounds the step during the ramp only.
     It then settles in 16.4 us there.
+
+Trim step
+    The model sweeps of every code give steps of 3.6 % to 4.2 % of fc
+    between adjacent codes at the five corners, against the 3.1 % that the
+    frequency budget of the design plan gives the search residue. The tap
+    string steps Gm by 4.5 % a code, and fc follows Gm less than one to one
+    only by the damping of the nodes. Not mended: a finer step needs a fifth
+    trim bit or a narrower range, and the trimmed fc still meets its row at
+    every corner with 2 % or more to spare.
