@@ -339,7 +339,6 @@ Trim step
     The model sweeps of every code give steps of 3.6 % to 4.2 % of fc
     between adjacent codes at the five corners, against the 3.1 % that the
     frequency budget of the design plan gives the search residue. The tap
-    string steps Gm by 4.5 % a code, and fc follows Gm less than one to one
-    only by the damping of the nodes. Not mended: a finer step needs a fifth
-    trim bit or a narrower range, and the trimmed fc still meets its row at
-    every corner with 2 % or more to spare.
+    string steps Gm by about 4.5 % a code, and fc follows Gm. Not mended: a
+    finer step needs a fifth trim bit or a narrower range, and the trimmed
+    fc still meets its row at every corner with 2 % or more to spare.
