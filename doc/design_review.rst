@@ -33,7 +33,9 @@ R5      Parallel CMFB loops on one node lose        major     Judge each node wi
                                                                                                             corners and three codes since G1
 R6      Mean minus 3 sigma of 30 samples falls to   major     Random image under 0.5 % per axis             image_rejection_mc, 30 samples at ss_cold
         20.5 dB with the first budget                                                                       and ss_hot. The model's long Monte Carlo
-                                                                                                            is not built
+                                                                                                            is in doc/sweeps.rst: 10,000 samples, mean
+                                                                                                            minus 3 sigma 33.37 dB at ss_cold and
+                                                                                                            33.45 dB at ss_hot
 R7      Separate synchronisers of flag and strobe   major     Strobe edge seen twice after two flops, flag  tests/test_trim_fsm_cosim.py runs the
         let a decision use a stale flag                       sampled one clock later                       search in Icarus and in d_cosim. The logic
                                                                                                             bench's sequences are not built
@@ -148,8 +150,8 @@ S3      CMFB at the top code. At 1111 the tails of  major     Give the tails sat
         above, so the I and Q halves hold
         different common modes.
 S4      Trim step of 4.03 to 4.37 % in Gm at tt,    major     The range cannot shrink, since the corners    No bench. Runs B and N. The model's code
-        3.85 to 4.18 % at ss and 4.11 to 4.56 % at            land at 0011 and 1101, S1 spreads the         sweep is not built.
-        ff (27 C, 1.2 V), against the 3.1 % of the            samples further and the trim has four bits.
+        3.85 to 4.18 % at ss and 4.11 to 4.56 % at            land at 0011 and 1101, S1 spreads the         sweep in doc/sweeps.rst steps fc by 3.6 to
+        ff (27 C, 1.2 V), against the 3.1 % of the            samples further and the trim has four bits.   4.2 % a code, rising at the five corners.
         window budget. The code is monotonic at               Show with the model's code sweep that the
         all three, with a range of 0.71 to 1.36 of            worst residue plus the measured drift stays
         code 1000. The budget then sums to 7.8 %,             within the window, and move the tester
