@@ -440,9 +440,14 @@ def next_trial(name, records_path, state_path, out_path):
     out.write_text(text)
 
 
-def structure(header):
+def structure(header, cells=None):
+    """The filter as the benches simulate it: benches/dut.inc with the cells
+    it includes, and the files that the header includes. The cells of the
+    signoff netlist are not read."""
+    cells = cells or environment("SIGNOFF_NETLIST")
+    library = re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(cells).read_text().lower())
     subckts, top = netlist.read([ROOT / "benches/dut.inc", Path(header)], ROOT)
-    return netlist.structure(subckts, top, INPUTS, OUTPUTS)
+    return netlist.structure(subckts, top, INPUTS, OUTPUTS, set(library))
 
 
 # ------------------------------------------------------------------------------
@@ -524,7 +529,7 @@ def main():
     folder = Path(environment("SIGNOFF_DIR"))
     header, cells = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     sets = conditions()
-    found = structure(header)
+    found = structure(header, cells)
     mims, switches = netlist.mim_sizes(found), netlist.switch_sizes(found)
 
     # characterisation

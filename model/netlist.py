@@ -14,6 +14,7 @@ nets behind a switch cell follow the node they are switched to in each mode.
 """
 
 import dataclasses
+import os
 import re
 from pathlib import Path
 
@@ -24,6 +25,7 @@ CAPACITORS = ("cap_cmim", "cparasitic")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?$", re.I)
 ROLE = re.compile(r"^x(g[mf]\d)([iq]{1,2})$")
+KIT_DEVICE = re.compile(r"^(sg13_\w+|rppd|rhigh|rsil)$")
 
 
 class NetlistError(Exception):
@@ -91,7 +93,7 @@ def element(line):
 
 def read(paths, root):
     """Subcircuits and top-level elements of the files, following .include
-    lines into files under root."""
+    lines, relative ones from root. The kit's model files are not read."""
     subckts, top, seen = {}, [], set()
     root = Path(root).resolve()
 
@@ -110,7 +112,7 @@ def read(paths, root):
             if word in (".include", ".inc"):
                 name = line.split(None, 1)[1].strip().strip("'\"")
                 target = Path(name) if Path(name).is_absolute() else root / name
-                if root in target.resolve().parents:
+                if not kit_file(target):
                     visit(target)
             elif word == ".subckt":
                 if inside is not None:
@@ -138,9 +140,16 @@ def read(paths, root):
     return subckts, top
 
 
-def flatten(subckts, top):
+def kit_file(path):
+    kit = os.environ.get("PDK_ROOT")
+    return path.suffix.lower() == ".lib" or bool(kit) and Path(kit).resolve() in path.resolve().parents
+
+
+def flatten(subckts, top, opaque=()):
     """Leaf instances and capacitors with their nets named from the top:
-    a net of instance x1 inside x0 is x0.x1.net."""
+    a net of instance x1 inside x0 is x0.x1.net. An instance of a cell that
+    is not read must be of a kit device or of a cell in opaque, so that a
+    file left unread is not taken for an empty cell."""
     found = []
 
     def walk(elements, prefix, ports):
@@ -154,6 +163,8 @@ def flatten(subckts, top):
                 if len(nets) != len(cell.ports):
                     raise NetlistError(f"{name}: {len(nets)} nets for the {len(cell.ports)} ports of {cell.name}")
                 walk(cell.elements, name + ".", dict(zip(cell.ports, nets)))
+            elif item.reference not in opaque and not KIT_DEVICE.match(item.reference):
+                raise NetlistError(f"{name}: cell {item.reference} is not read")
 
     walk(top, "", {})
     return found
@@ -210,10 +221,10 @@ def switch_nets(subckts, item):
     return joined
 
 
-def structure(subckts, top, inputs, outputs):
+def structure(subckts, top, inputs, outputs, opaque=()):
     """inputs and outputs map the model's input and output nodes to the
-    (p, n) nets of the top level."""
-    parts = flatten(subckts, top)
+    (p, n) nets of the top level, opaque names the cells read elsewhere."""
+    parts = flatten(subckts, top, opaque)
     otas = {}
     for item in parts:
         if item.reference == "ota":

@@ -82,7 +82,10 @@ def test_a_unit_with_negative_output_conductance_fails():
 def header(tmp_path, monkeypatch):
     path = tmp_path / "header.spice"
     path.write_text(f'.include "{ROOT}/cells/cpole_wires.sp"\n')
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join(f".subckt {name} a b\n.ends {name}\n" for name in ("inv", "tgate", "ota", "bias", "tbuf")))
     monkeypatch.setenv("SIGNOFF_HEADER", str(path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
     return path
 
 

@@ -14,6 +14,7 @@ import netlist  # noqa: E402
 
 INPUTS = {"in_i": ("inip", "inin"), "in_q": ("inqp", "inqn")}
 OUTPUTS = {"i3": ("outip", "outin"), "q3": ("outqp", "outqn")}
+LIBRARY = {"inv", "tgate", "ota", "bias", "tbuf"}
 UNIT = cbpf_model.UnitOta(gm=2.7e-6, gout=5e-9, cin=11e-15, cout=5e-15, creverse=2e-15)
 
 
@@ -35,7 +36,7 @@ def project(tmp_path, edit=None):
 
 def read(tmp_path, edit=None):
     subckts, top = netlist.read(project(tmp_path, edit), tmp_path)
-    return netlist.structure(subckts, top, INPUTS, OUTPUTS)
+    return netlist.structure(subckts, top, INPUTS, OUTPUTS, LIBRARY)
 
 
 def model(found):
@@ -128,6 +129,24 @@ def test_a_resized_damping_reaches_the_model(tmp_path):
 def test_garbled_netlists_fail(tmp_path, edit, message):
     with pytest.raises(netlist.NetlistError, match=message):
         read(tmp_path, edit)
+
+
+def test_a_wiring_file_left_unread_fails(tmp_path):
+    paths = project(tmp_path)
+    paths[1].write_text(".lib /kit/models.lib mos_tt\n")
+    subckts, top = netlist.read(paths, tmp_path)
+    with pytest.raises(netlist.NetlistError, match="cell cpole_wires is not read"):
+        netlist.structure(subckts, top, INPUTS, OUTPUTS, LIBRARY)
+
+
+def test_the_kit_files_are_not_read(tmp_path, monkeypatch):
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    (kit / "devices.spice").write_text(".subckt sg13_lv_nmos d g s b\n.ends\n")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    (tmp_path / "top.sp").write_text(f".include {kit}/devices.spice\n.include {tmp_path}/models.lib\nc1 a 0 1p\n")
+    subckts, top = netlist.read([tmp_path / "top.sp"], tmp_path)
+    assert subckts == {} and [item.name for item in top] == ["c1"]
 
 
 def test_a_missing_file_fails(tmp_path):

@@ -205,7 +205,7 @@ def read_spread(text):
 def spread_bench():
     folder = Path(bench.environment("SIGNOFF_DIR"))
     header, cells = bench.environment("SIGNOFF_HEADER"), bench.environment("SIGNOFF_NETLIST")
-    found = bench.structure(header)
+    found = bench.structure(header, cells)
     sets = bench.conditions()
     readings = read_spread(bench.run(folder / "spread", spread_deck(header, cells, netlist.mim_sizes(found), sets)))
     for name, values in readings.items():
@@ -282,7 +282,7 @@ def model_run(folder, corner):
                for name in ("model_code", "irr_db", "fc_mhz", "ripple_db", "ac_code", "ac_irr_db", "ac_fc_mhz",
                             "ac_ripple_db", "irr_error_db")}
     records = bench.read_records((point / "characterisation" / bench.RECORDS).read_text())
-    readings = bench.Characterisation(bench.structure(point / "header.spice"), records)
+    readings = bench.Characterisation(bench.structure(point / "header.spice", point / "cells.spice"), records)
     return readings, figures
 
 
