@@ -570,6 +570,8 @@ def main():
     print(f"ripple_db = {model['ripple_db']:.4f}")
     print(f"vn_in_uvrms = {noise:.2f}")
     print(f"unit_gm_us = {abs(unit.gm) * 1e6:.4f}")
+    print(f"unit_gm_rout_db = {20 * math.log10(abs(unit.gm) / unit.gout):.2f}")
+    print(f"unit_phase_deg = {math.degrees(math.atan2(unit.gm.imag, unit.gm.real)):.4f}")
     print(f"ac_code = {int(ac['code'])}")
     print(f"ac_irr_db = {ac['irr_db']:.3f}")
     print(f"ac_fc_mhz = {ac['fc_mhz']:.5f}")
