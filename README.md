@@ -106,10 +106,6 @@ schematic with the drawn pole wiring, two corners at a time. The
 transistors' figures are those of benches/ac.sp at the model's code in the
 same run, and the CPU column is the user and system time of the whole run.
 
-The model's sweeps over every code, over passive corners away from the
-centre and over a Monte Carlo of 10,000 samples at ss_cold and ss_hot are
-in doc/sweeps.rst (`make sweeps`, outside CI).
-
 | Corner | Code | Image rejection, model / transistors | irr_error_db | fc, model / transistors | Ripple, model / transistors | CPU |
 |---|---|---|---|---|---|---|
 | tt | 1000 | 34.480 / 34.471 dB | 0.009 dB | 1.0241 / 1.0232 MHz | 0.963 / 0.916 dB | 50 s |
@@ -117,6 +113,10 @@ in doc/sweeps.rst (`make sweeps`, outside CI).
 | ss_hot | 1101 | 34.177 / 34.157 dB | 0.020 dB | 1.0184 / 1.0181 MHz | 1.050 / 0.963 dB | 64 s |
 | ff_cold | 0010 | 34.753 / 34.729 dB | 0.024 dB | 1.0244 / 1.0227 MHz | 1.232 / 1.259 dB | 71 s |
 | ff_hot | 0010 | 34.814 / 34.782 dB | 0.033 dB | 1.0164 / 1.0156 MHz | 1.148 / 1.186 dB | 57 s |
+
+The model's sweeps over every code, over passive corners away from the
+centre and over a Monte Carlo of 10,000 samples at ss_cold and ss_hot are
+in doc/sweeps.rst (`make sweeps`, outside CI).
 
 ## Wiring of the pole section
 
