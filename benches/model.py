@@ -440,9 +440,14 @@ def next_trial(name, records_path, state_path, out_path):
     out.write_text(text)
 
 
-def structure(header):
+def structure(header, cells=None):
+    """The filter as the benches simulate it: benches/dut.inc with the cells
+    it includes, and the files that the header includes. The cells of the
+    signoff netlist are not read."""
+    cells = cells or environment("SIGNOFF_NETLIST")
+    library = re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(cells).read_text().lower())
     subckts, top = netlist.read([ROOT / "benches/dut.inc", Path(header)], ROOT)
-    return netlist.structure(subckts, top, INPUTS, OUTPUTS)
+    return netlist.structure(subckts, top, INPUTS, OUTPUTS, set(library))
 
 
 # ------------------------------------------------------------------------------
@@ -524,7 +529,7 @@ def main():
     folder = Path(environment("SIGNOFF_DIR"))
     header, cells = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     sets = conditions()
-    found = structure(header)
+    found = structure(header, cells)
     mims, switches = netlist.mim_sizes(found), netlist.switch_sizes(found)
 
     # characterisation
@@ -565,6 +570,8 @@ def main():
     print(f"ripple_db = {model['ripple_db']:.4f}")
     print(f"vn_in_uvrms = {noise:.2f}")
     print(f"unit_gm_us = {abs(unit.gm) * 1e6:.4f}")
+    print(f"unit_gm_rout_db = {20 * math.log10(abs(unit.gm) / unit.gout):.2f}")
+    print(f"unit_phase_deg = {math.degrees(math.atan2(unit.gm.imag, unit.gm.real)):.4f}")
     print(f"ac_code = {int(ac['code'])}")
     print(f"ac_irr_db = {ac['irr_db']:.3f}")
     print(f"ac_fc_mhz = {ac['fc_mhz']:.5f}")
