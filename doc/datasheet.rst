@@ -242,7 +242,9 @@ the frequency budget of the design plan allows for the search residue, so
 the trimmed fc spreads over one step of about 4 % instead of 3.1 %. The
 trim from passive corners at the opposite ends of their range (C and rppd
 each at wcs or bcs) ends at codes 0010 to 1101 with no range error, and the
-model's fc there lies from 0.997 to 1.029 MHz.
+model's fc there lies from 0.997 to 1.029 MHz. The code sweep covers the
+five locked corners only; the crossings were run at one code each
+(section 7).
 
 .. image:: trim_codes.png
 
