@@ -59,8 +59,9 @@ class Subckt:
     elements: list
 
 
-def lines(text):
-    """Logical lines, continuations joined, comments dropped, lower case."""
+def lines(text, keep_case=False):
+    """Logical lines, continuations joined, comments dropped, lower case
+    unless keep_case (file names keep theirs)."""
     joined = []
     for raw in text.splitlines():
         line = raw.split(";")[0].rstrip()
@@ -72,7 +73,7 @@ def lines(text):
             joined[-1] += " " + line.lstrip()[1:]
         else:
             joined.append(line.strip())
-    return [line.lower() for line in joined]
+    return joined if keep_case else [line.lower() for line in joined]
 
 
 def element(line):
@@ -107,10 +108,11 @@ def read(paths, root):
         except OSError as error:
             raise NetlistError(f"cannot read {path}: {error.strerror}") from None
         inside = None
-        for line in lines(text):
+        for original in lines(text, keep_case=True):
+            line = original.lower()
             word = line.split()[0]
             if word in (".include", ".inc"):
-                name = line.split(None, 1)[1].strip().strip("'\"")
+                name = original.split(None, 1)[1].strip().strip("'\"")
                 target = Path(name) if Path(name).is_absolute() else root / name
                 if not kit_file(target):
                     visit(target)

@@ -149,6 +149,16 @@ def test_the_kit_files_are_not_read(tmp_path, monkeypatch):
     assert subckts == {} and [item.name for item in top] == ["c1"]
 
 
+def test_an_include_keeps_the_case_of_its_path(tmp_path):
+    # a clone in a folder such as /tmp/ci.8Dr4 must find its cells
+    folder = tmp_path / "Clone.8Dr4"
+    folder.mkdir()
+    (folder / "Wires.sp").write_text(".subckt wires a\nC1 a 0 2p\n.ends\n")
+    (tmp_path / "top.sp").write_text(f".INCLUDE {folder}/Wires.sp\nx1 a wires\n")
+    subckts, top = netlist.read([tmp_path / "top.sp"], tmp_path)
+    assert list(subckts) == ["wires"] and [item.name for item in top] == ["x1"]
+
+
 def test_a_missing_file_fails(tmp_path):
     with pytest.raises(netlist.NetlistError, match="cannot read"):
         netlist.read([tmp_path / "absent.sp"], tmp_path)
