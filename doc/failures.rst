@@ -342,3 +342,15 @@ Trim step
     string steps Gm by about 4.5 % a code, and fc follows Gm. Not mended: a
     finer step needs a fifth trim bit or a narrower range, and the trimmed
     fc still meets its row at every corner with 2 % or more to spare.
+
+CPU of the whole run
+    The clean run of .ci/run on commit 1be1ab9, the first with the model
+    bench and its fault, took 192.5 CPU-minutes, over the budget of 180. The
+    model bench added 12.8 CPU-minutes with its fault runs, and every other
+    bench took 15 to 25 % more CPU per run than in the clean run of d6af4a0
+    earlier the same day (152.9 CPU-minutes without the model). Running the
+    power-up transients of benches/trim.inc at reltol 1e-3 instead of 1e-4
+    stopped 14 of 60 Monte Carlo samples at ss_cold on a time step, and 6 of
+    60 with only the power-up at the trim conditions changed, so both were
+    taken back. Not mended yet: the top bench's calibration transient (250 s
+    of its 400 s) and the Monte Carlo runs of ac are where the CPU is.

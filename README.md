@@ -140,29 +140,33 @@ side in `make test` (signoff/cbpf.toml on 6 cores, signoff/cpole.toml on 2).
 
 | Bench | One run | Runs in CI | CPU in CI |
 |---|---|---|---|
-| ac | 56 to 76 s | 5 corners, 60 Monte Carlo samples, 5 under the planted circuit fault | 71 min |
-| hd3 | 119 to 138 s | 5 | 11 min |
-| noise | 49 to 68 s | 5 | 5 min |
-| idd | 61 s | 1 | 1 min |
-| stability | 52 to 61 s | 5 | 5 min |
-| startup | 61 to 78 s | 5 | 6 min |
-| top (2.5 MHz analog clock of trim_fsm) | 324 to 341 s | 5 | 28 min |
-| ota, modecap | 4 to 11 s | 5 each | 1 min |
-| model (16-code OTA run and ac at the model's code) | 49 to 76 s | 5, and 5 under its planted fault | 11 min |
-| flow (trim_fsm, two threads) | 62 s | 1 | 1 min |
+| ac | 56 to 102 s | 5 corners, 60 Monte Carlo samples, 5 under the planted circuit fault | 87 min |
+| hd3 | 111 to 129 s | 5 | 10 min |
+| noise | 53 to 69 s | 5 | 5 min |
+| idd | 65 s | 1 | 1 min |
+| stability | 67 to 84 s | 5 | 6 min |
+| startup | 75 to 97 s | 5 | 7 min |
+| top (2.5 MHz analog clock of trim_fsm) | 392 to 422 s | 5 | 34 min |
+| ota, modecap | 4 to 14 s | 5 each | 1 min |
+| model (16-code OTA run and ac at the model's code) | 55 to 95 s | 5, and 5 under its planted fault | 13 min |
+| flow (trim_fsm, two threads) | 66 s | 1 | 1 min |
 | logic (trim_fsm in Icarus) | 1 s | 1, and 1 under the planted fault | under 1 min |
-| cpole ac, extracted | 237 to 280 s | 5 | 22 min |
+| cpole ac, extracted | 249 to 369 s | 5 | 26 min |
 | layout, drc, lvs, pex, open-via fault, pytest | | | 3 min |
 
 The budget of the whole of `.ci/run` is 180 CPU-minutes and 30 minutes on 8
-cores. The whole of `.ci/run` on a clean clone of commit d6af4a0 with an
-empty HOME took 1353 s of `make test` and 22 min 35 s in all on 8 cores,
-with 149.9 CPU-minutes of user time and 3.1 of system time (`time bash
-.ci/run`, 24 December 2026). It ended in SIGNOFF OPEN for signoff/cbpf.toml,
-with every failure on the pending list, and SIGNOFF PASS for
-signoff/cpole.toml. That run had the flow bench but not yet the logic bench,
-whose run takes about 2 s with its fault, nor the model bench, whose ten
-runs take about 11 CPU-minutes (`signoff sim` runs of 24 December 2026).
+cores. The whole of `.ci/run` on a clean clone of commit 1be1ab9 with an
+empty HOME took 1771 s of `make test` and 29 min 33 s in all on 8 cores,
+with 188.8 CPU-minutes of user time and 3.7 of system time (`time bash
+.ci/run`, 24 December 2026), so it missed the CPU budget by 12.5
+CPU-minutes. It ended in SIGNOFF OPEN for signoff/cbpf.toml, with every
+failure on the pending list, and SIGNOFF PASS for signoff/cpole.toml. The
+same benches without the model took 152.9 CPU-minutes and 22 min 35 s in
+the run of d6af4a0 three hours earlier on the same machine; in the later run
+every bench took 15 to 25 % more CPU per run (top 34.1 against 27.6
+minutes), and the model bench with its fault added 12.8. A cut of the
+power-up transients of the trim routine was tried and failed
+(doc/failures.rst, CPU of the whole run), so the budget is not met yet.
 
 ## Layout of the pole section
 
