@@ -130,7 +130,7 @@ ripple at ss_cold against 0.875 dB on the schematic without wiring.
 ## Simulation time
 
 Each bench run is a single-threaded ngspice run. The CPU of one run below is
-the span of its run folder's files in the clean CI run of commit d6af4a0 (24
+the span of its run folder's files in the clean CI run of commit 1be1ab9 (24
 December 2026), with up to eight runs side by side on 8 cores. The trim
 routine that the ac, hd3, noise and idd benches share starts at power-up at
 the trim conditions, reads each trial code 8 us after the code step, and
