@@ -354,3 +354,11 @@ CPU of the whole run
     60 with only the power-up at the trim conditions changed, so both were
     taken back. Not mended yet: the top bench's calibration transient (250 s
     of its 400 s) and the Monte Carlo runs of ac are where the CPU is.
+
+Case of included file names in the model's netlist reader
+    model/netlist.py lower-cased every netlist line, file names included,
+    so in a clone under a folder with capitals (a mktemp name such as
+    /tmp/ci7.8Dr4) it could not open cells/cpole_wires.sp and three tests
+    of the model bench failed at the start of CI. Fix: the reader keeps the
+    case of the lines it follows as includes, and a test reads a file from a
+    folder with capitals.
