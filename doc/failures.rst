@@ -352,8 +352,10 @@ CPU of the whole run
     power-up transients of benches/trim.inc at reltol 1e-3 instead of 1e-4
     stopped 14 of 60 Monte Carlo samples at ss_cold on a time step, and 6 of
     60 with only the power-up at the trim conditions changed, so both were
-    taken back. Not mended yet: the top bench's calibration transient (250 s
-    of its 400 s) and the Monte Carlo runs of ac are where the CPU is.
+    taken back. The next clean run of the same sources took 177.4
+    CPU-minutes, within the budget by a small margin. The top bench's
+    calibration transient (250 s of its 400 s) and the Monte Carlo runs of
+    ac are where the CPU is, and are the places to cut for more margin.
 
 Case of included file names in the model's netlist reader
     model/netlist.py lower-cased every netlist line, file names included,

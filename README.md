@@ -155,18 +155,18 @@ side in `make test` (signoff/cbpf.toml on 6 cores, signoff/cpole.toml on 2).
 | layout, drc, lvs, pex, open-via fault, pytest | | | 3 min |
 
 The budget of the whole of `.ci/run` is 180 CPU-minutes and 30 minutes on 8
-cores. The whole of `.ci/run` on a clean clone of commit 1be1ab9 with an
-empty HOME took 1771 s of `make test` and 29 min 33 s in all on 8 cores,
-with 188.8 CPU-minutes of user time and 3.7 of system time (`time bash
-.ci/run`, 24 December 2026), so it missed the CPU budget by 12.5
-CPU-minutes. It ended in SIGNOFF OPEN for signoff/cbpf.toml, with every
-failure on the pending list, and SIGNOFF PASS for signoff/cpole.toml. The
-same benches without the model took 152.9 CPU-minutes and 22 min 35 s in
-the run of d6af4a0 three hours earlier on the same machine; in the later run
-every bench took 15 to 25 % more CPU per run (top 34.1 against 27.6
-minutes), and the model bench with its fault added 12.8. A cut of the
-power-up transients of the trim routine was tried and failed
-(doc/failures.rst, CPU of the whole run), so the budget is not met yet.
+cores. The last clean run, `time bash .ci/run` in a fresh clone of commit
+231c5a5 with an empty HOME (24 December 2026), took 1656 s of `make test`
+and 27 min 37 s in all on 8 cores, with 174.1 CPU-minutes of user time and
+3.3 of system time, 177.4 in all. It ended in SIGNOFF OPEN for
+signoff/cbpf.toml, with every failure on the pending list, and SIGNOFF PASS
+for signoff/cpole.toml, and no operating point came from ngspice's
+transient fallback. The same sources took 192.5 CPU-minutes and 29 min 33 s
+in the run of 1be1ab9 an hour earlier, whose per-run figures the table
+gives, so the margin to the budget is small and moves with the machine's
+load. The model bench with its fault takes about 13 CPU-minutes of it. A
+cut of the power-up transients of the trim routine was tried and failed
+(doc/failures.rst, CPU of the whole run).
 
 ## Layout of the pole section
 
