@@ -46,12 +46,16 @@ Pin                      Direction  Range           Note
 vdd, vss                 supply     1.08 to 1.32 V
 en                       in         CMOS            every bias off when low
 inip inin inqp inqn      in         vcm +- 0.05 V   200 mVppd differential, 1 kOhm source
-outip outin outqp outqn  out        vcm +- 0.05 V   0.5 pF per pin, no DC load
+outip outin outqp outqn  out        vcm +- 0.05 V   0.5 pF per pin, part of C3, no DC load
 vcm                      out        0.42 to 0.77 V  reference for the mixer, no load
 test, t3..t0             in         CMOS            from trim_fsm
 sel1, sel0               in         CMOS            amux select, 00 is outip
 atest                    out                        pad, 20 pF and 1 MOhm, Hi-Z in normal mode
 =======================  =========  ==============  ==========================================
+
+The output load is part of C3. The figures of section 4 hold with 0.5 pF on
+each output, and a lighter load raises fc and the ripple, so that with the
+outputs unloaded the ripple row fails at ff_cold.
 
 trim_fsm (rtl/trim_fsm.sv) has the ports below. It is clocked at 40 MHz.
 
@@ -86,19 +90,22 @@ Calibration       1   1     open            on    outip
 ================  ==  ====  ==============  ====  =====
 
 On cal_start, trim_fsm enters calibration and sets code 1000. The tester
-first reads the passband gain at atest with a differential step of 12.5 mV
-a side, chopped +, -, + over 4 us each, as half the middle level against the
-mean of the outer two, so that the output common mode does not read as
-gain. It then drives a 10 mV peak tone at 0.684 MHz into inip with inin held
-at vcm. For bits 3 down to 0, trim_fsm sets the trial bit, and the tester
-reads the tone's amplitude over four periods 13 us after the code step and
-sets flag when it is above 0.757 times the passband gain. flag must be stable
-from 3 clocks before strobe rises until strobe falls, and strobe must stay
-high for at least 3 clocks. trim_fsm clears the trial bit on a flag of 1,
-sets done after the fourth decision and returns to normal mode. The
-decisions of the top bench are 22 us apart. The search keeps the largest code
-that is not faster than a prototype 2.57 % fast, so the trimmed filter lies
-from about -2 % to +2.6 % of nominal at 27 C and 1.2 V.
+first reads the passband gain at atest with a differential step of 12.5 mV a
+side, chopped +, -, + over 4 us each, as half the middle level against the
+mean of the outer two, so that the output common mode does not read as gain.
+Each level is the mean over the last 1 us of its 4 us chop, after the filter
+has settled. A mean over the whole chop includes the settling, reads the
+gain low and ends the search on too low a code. The tester then drives a 10
+mV peak tone at 0.684 MHz into inip with inin held at vcm. For bits 3 down
+to 0, trim_fsm sets the trial bit, and the tester reads the tone's amplitude
+over four periods 13 us after the code step and sets flag when it is above
+0.757 times the passband gain. flag must be stable from 3 clocks before
+strobe rises until strobe falls, and strobe must stay high for at least 3
+clocks. trim_fsm clears the trial bit on a flag of 1, sets done after the
+fourth decision and returns to normal mode. The decisions of the top bench
+are 22 us apart. The search keeps the largest code that is not faster than a
+prototype 2.57 % fast, so the trimmed filter lies from about -2 % to +2.6 %
+of nominal at 27 C and 1.2 V.
 
 4 Electrical characteristics
 ----------------------------

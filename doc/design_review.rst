@@ -429,6 +429,10 @@ C1      Replica common mode at a crossing. With     major     0.5 pF from each o
         together by 0.4 V. Its CMFB holds sa and              failed on a time step and now has a           crossing gives figures
         sb against device capacitance alone, and              breakpoint every 5 %
         no bench read that loop
+G8      Unloaded outputs give 1.64 dB of ripple at  major     Datasheet sections 2 and 3 state both         Scratch runs, 24 December
+        ff_cold (extracted), and levels averaged
+        over whole chops trim tt to 0101. The
+        datasheet set neither condition
 ======  ==========================================  ========  ============================================  ==========================================
 
 Independent review of the changed OTA and bias

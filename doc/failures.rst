@@ -364,3 +364,18 @@ Case of included file names in the model's netlist reader
     of the model bench failed at the start of CI. Fix: the reader keeps the
     case of the lines it follows as includes, and a test reads a file from a
     folder with capitals.
+
+Conditions of use missing from the datasheet
+    The pin table read as if 0.5 pF were the most that an output may drive,
+    while C3 is sized with that load included, and its section 3 did not say
+    where in each chop of the step a level is read. Scratch ``signoff sim``
+    runs of 24 December 2026, on copies of the benches, showed a miss from
+    each. With the four outputs at 1 fF instead of 0.5 pF, the filter with
+    the pole section extracted trims to 0010 at ff_cold as before and gives
+    fc 1.0275 MHz and 1.64 dB of ripple, against 1.0240 MHz and 1.35 dB with
+    the load. With each level the mean of its whole 4 us chop, the top bench
+    at tt reads the step gain as 0.357 against 0.492 over the last 1 us, so
+    trim_fsm ends at 0101 instead of 1000, with fc 0.918 MHz and 5.50 dB of
+    ripple (schematic). Fix: the datasheet states both conditions that the
+    benches use, the output load as part of C3 and the level read over the
+    last 1 us of each chop.
