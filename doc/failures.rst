@@ -355,7 +355,9 @@ CPU of the whole run
     taken back. The next clean run of the same sources took 177.4
     CPU-minutes, within the budget by a small margin. The top bench's
     calibration transient (250 s of its 400 s) and the Monte Carlo runs of
-    ac are where the CPU is, and are the places to cut for more margin.
+    ac are where the CPU is, and are the places to cut for more margin. A
+    third clean run of the same circuits and benches, on commit 4ca04e7,
+    took 195.9 CPU-minutes, over the budget. Not mended yet.
 
 Case of included file names in the model's netlist reader
     model/netlist.py lower-cased every netlist line, file names included,

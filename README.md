@@ -155,18 +155,18 @@ side in `make test` (signoff/cbpf.toml on 6 cores, signoff/cpole.toml on 2).
 | layout, drc, lvs, pex, open-via fault, pytest | | | 3 min |
 
 The budget of the whole of `.ci/run` is 180 CPU-minutes and 30 minutes on 8
-cores. The last clean run, `time bash .ci/run` in a fresh clone of commit
-231c5a5 with an empty HOME (24 December 2026), took 1656 s of `make test`
-and 27 min 37 s in all on 8 cores, with 174.1 CPU-minutes of user time and
-3.3 of system time, 177.4 in all. It ended in SIGNOFF OPEN for
-signoff/cbpf.toml, with every failure on the pending list, and SIGNOFF PASS
-for signoff/cpole.toml, and no operating point came from ngspice's
-transient fallback. The same sources took 192.5 CPU-minutes and 29 min 33 s
-in the run of 1be1ab9 an hour earlier, whose per-run figures the table
-gives, so the margin to the budget is small and moves with the machine's
-load. The model bench with its fault takes about 13 CPU-minutes of it. A
-cut of the power-up transients of the trim routine was tried and failed
-(doc/failures.rst, CPU of the whole run).
+cores, and the whole run is over it. The last clean run, `time bash .ci/run`
+in a fresh clone of commit 4ca04e7 with an empty HOME (24 December 2026),
+took 1814 s of `make test` and 30 min 16 s in all on 8 cores, with 192.0
+CPU-minutes of user time and 3.9 of system time, 195.9 in all. It ended in
+SIGNOFF OPEN for signoff/cbpf.toml, with every failure on the pending list,
+and SIGNOFF PASS for signoff/cpole.toml, and no operating point came from
+ngspice's transient fallback. Its circuits and benches are those of 1be1ab9
+and 231c5a5, whose clean runs took 192.5 and 177.4 CPU-minutes, so the run
+lies near the budget and moves with the machine by about 10 %. The table
+gives the per-run figures of 1be1ab9. The model bench with its fault takes
+about 13 CPU-minutes of it. A cut of the power-up transients of the trim
+routine was tried and failed (doc/failures.rst, CPU of the whole run).
 
 ## Layout of the pole section
 
